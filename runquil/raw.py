@@ -35,7 +35,12 @@ def read(path):
                         offset = end + 1
                         if len(words) < 3:
                             raise RawError(f"{path}: garbled variable line")
-                        names.append(words[1].lower())
+                        name, kind = words[1].lower(), words[2].lower()
+                        if kind == "voltage" and not name.startswith("v("):
+                            name = f"v({name})"
+                        elif kind == "current" and name.endswith("#branch"):
+                            name = f"i({name[:-7]})"
+                        names.append(name)
         try:
             count, points = int(header["no. variables"]), int(header["no. points"])
         except (KeyError, ValueError):

@@ -1,0 +1,27 @@
+* rq_ncell: nmos current-memory cell on a 2 pF hold
+.subckt rq_ncell xn sbus sel smp smpb vdd vss
+
+* memory device, W/L 7 at Vov 0.2 V
+xmem drain gate vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
+
+* hold, bottom plate on own source
+xhold gate vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* select, 10 mV drop at 31.25 uA
+xsel xn sel drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sampling gate
+xswn sbus smp gate vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xswp sbus smpb gate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* half-size dummies, opposite phase
+xdmn gate smpb gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdmp gate smp gate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* local wires
+cgate gate vss 3f
+cdrain drain vss 2f
+csel sel vss 2f
+csmp smp vss 2f
+csmpb smpb vss 2f
+.ends rq_ncell
