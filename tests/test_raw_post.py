@@ -12,7 +12,7 @@ def write_raw(path, names, rows, complex_data=False):
     head = ["Title: test", "Date: today", "Plotname: Transient Analysis",
             f"Flags: {'complex' if complex_data else 'real'}", f"No. Variables: {len(names)}",
             f"No. Points: {len(rows)}", "Variables:"]
-    head += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    head += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
     data = np.asarray(rows, dtype=np.complex128 if complex_data else np.float64)
     path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data.tobytes())
 
