@@ -1,11 +1,19 @@
 ncell: one nmos memory cell refreshed in the array, then held
-.option reltol=1e-4
+.option reltol=1e-5 gmin=1e-15 rshunt=1e15
+* gmin is lowered because the default 1e-12 S across each junction leaks
+* about 2 pA from a hold node, as much as the whole droop budget. rshunt
+* (1 fA at 1 V) then lets the operating point converge. reltol is tight
+* because the gate is read to a few microvolts.
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 
 * array, cell 0 sampled
-xarr xn sbus sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 smp14 smp15 smp16 smp17 smp18 smp19 smp20 smp21 smp22 smp23 smp24 smp25 smp26 smp27 smp28 smp29 smp30 smp31 smpb0 smpb1 smpb2 smpb3 smpb4 smpb5 smpb6 smpb7 smpb8 smpb9 smpb10 smpb11 smpb12 smpb13 smpb14 smpb15 smpb16 smpb17 smpb18 smpb19 smpb20 smpb21 smpb22 smpb23 smpb24 smpb25 smpb26 smpb27 smpb28 smpb29 smpb30 smpb31 vdd 0 rq_narray
+xarr xn sbus
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
++ smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 smp14 smp15 smp16 smp17 smp18 smp19 smp20 smp21 smp22 smp23 smp24 smp25 smp26 smp27 smp28 smp29 smp30 smp31
++ smpb0 smpb1 smpb2 smpb3 smpb4 smpb5 smpb6 smpb7 smpb8 smpb9 smpb10 smpb11 smpb12 smpb13 smpb14 smpb15 smpb16 smpb17 smpb18 smpb19 smpb20 smpb21 smpb22 smpb23 smpb24 smpb25 smpb26 smpb27 smpb28 smpb29 smpb30 smpb31
++ vdd 0 rq_narray
 
 * sequencer drivers, 2 ns edges through 1.2 kohm
 vsel sel_drive 0 pwl(0 0 2n {vdd} 3u {vdd} 3.002u 0 309u 0 309.002u {vdd})
@@ -111,22 +119,26 @@ rsmp31 smp31 low 1.2k
 rsmpb31 smpb31 high 1.2k
 
 * transfer cell stand-in, 31.25 uA then 1% more for gm/I
+* cnout stands for the output stage's junctions and wiring on nout
 iref vddh nout pwl(0 31.25u 314u 31.25u 314.01u 31.5625u)
-cnout nout 0 300f
+cnout nout 0 1p
 
 * n cascode, gate from a replica whose source sits at 0.30 V
 xcas nout vcas xn 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 icasrep vddh vcas 31.25u
 xcasrep vcas vcas vrefn 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vrefn vrefn 0 0.30
+* holds xn while the path is off, as the booster would. Its few pA are the
+* same in sampling and in delivery, so they cancel.
+rxn xn vrefn 1g
 
 * protection cascode to the sampling bus, on for the refresh slot
-xiso nout viso sbus 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xiso nout viso sbus 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 viso viso 0 pwl(0 0 2n 2.3 1u 2.3 1.002u 0 310u 0 310.002u 2.3)
 
 * bus park at the replica gate voltage while the protection cascode is open
 irep vddh vgnrep 31.25u
-xrep vgnrep vgnrep 0 0 sky130_fd_pr__nfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xrep vgnrep vgnrep 0 0 sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 spark sbus vgnrep park 0 bench_switch
 vpark park 0 pwl(0 1 1n 0 1u 0 1.002u 1 310u 1 310.002u 0)
 
@@ -146,13 +158,25 @@ sforce nout_forced nout forcectl 0 bench_switch
 vforcectl forcectl 0 pwl(0 0 520n 0 521n 1 310u 1 310.001u 0)
 .model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
+* cell 0 starts uncharged, as at power-up, and the other cells near their held
+* gate voltage. Every floating node is set so that the operating point converges.
 .ic v(xarr.xcell0.gate)=0
-.tran 1n 318u 0 100n
+.ic v(xarr.xcell1.gate)=0.69 v(xarr.xcell2.gate)=0.69 v(xarr.xcell3.gate)=0.69 v(xarr.xcell4.gate)=0.69
+.ic v(xarr.xcell5.gate)=0.69 v(xarr.xcell6.gate)=0.69 v(xarr.xcell7.gate)=0.69 v(xarr.xcell8.gate)=0.69
+.ic v(xarr.xcell9.gate)=0.69 v(xarr.xcell10.gate)=0.69 v(xarr.xcell11.gate)=0.69 v(xarr.xcell12.gate)=0.69
+.ic v(xarr.xcell13.gate)=0.69 v(xarr.xcell14.gate)=0.69 v(xarr.xcell15.gate)=0.69 v(xarr.xcell16.gate)=0.69
+.ic v(xarr.xcell17.gate)=0.69 v(xarr.xcell18.gate)=0.69 v(xarr.xcell19.gate)=0.69 v(xarr.xcell20.gate)=0.69
+.ic v(xarr.xcell21.gate)=0.69 v(xarr.xcell22.gate)=0.69 v(xarr.xcell23.gate)=0.69 v(xarr.xcell24.gate)=0.69
+.ic v(xarr.xcell25.gate)=0.69 v(xarr.xcell26.gate)=0.69 v(xarr.xcell27.gate)=0.69 v(xarr.xcell28.gate)=0.69
+.ic v(xarr.xcell29.gate)=0.69 v(xarr.xcell30.gate)=0.69 v(xarr.xcell31.gate)=0.69 v(xarr.xdummy_left.gate)=0.69
+.ic v(xarr.xdummy_right.gate)=0.69
+.tran 1n 318u 0 1u
 .save i(vamm) v(xarr.xcell0.gate)
 
-* held current against the sampled 31.25 uA, 2 us and 309 us after the switch opens
-.meas tran ncell_ierr1 avg i(vamm) from=2.5u to=3u
-.meas tran ncell_ierr2 avg i(vamm) from=309.5u to=310u
+* held current against the sampled 31.25 uA, then 307 us later with select
+* open in between
+.meas tran ncell_ierr1 find i(vamm) at=2.9u
+.meas tran ncell_ierr2 find i(vamm) at=309.9u
 .meas tran ncell_err_pct param='100*ncell_ierr1/31.25u'
 .meas tran ncell_droop_pct param='100*(ncell_ierr2-ncell_ierr1)/31.25u'
 

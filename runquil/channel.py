@@ -97,7 +97,7 @@ def build(env, mode):
     if mode == "channel":
         nodes = sorted({node for device in devices for node in device.nodes if node not in ("0", *probes)})
         writes.append("write nodes.raw " + " ".join(f"v({node})" for node in nodes))
-    lines += ["", ".control", "set filetype=binary", f"tran 10n {stop}u", *writes, ".endc", ".end"]
+    lines += ["", ".control", "set filetype=binary", f"tran 200n {stop}u", *writes, ".endc", ".end"]
     return devices, lines
 
 

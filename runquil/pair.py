@@ -114,7 +114,7 @@ def main():
     end = times(slots)[1]
     lines = deck.head("* pair bench: P_0, T and N_0 through the output stage", env["header"], env["cells"], env["vddh"])
     lines += ["", "* control lines from the bench", *sources(slots, env["vdd"]), "", *deck.electrode(), "",
-              ".control", "set filetype=binary", f"tran 10n {end:.9g}", "write pair.raw i(vmid) i(vielec)", ".endc", ".end"]
+              ".control", "set filetype=binary", f"tran 200n {end:.9g}", "write pair.raw i(vmid) i(vielec)", ".endc", ".end"]
     try:
         waves = deck.simulate(env["folder"], "pair", lines, env["corner"])
         found = figures(waves, slots)

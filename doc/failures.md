@@ -1,0 +1,17 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+## Memory arrays
+
+- **N sampling switch too slow at ss_cold.** A 0.84/0.15 um nfet half gave 47 kohm with the hold node at 0.72 V and 1.62 V of gate drive, and the cell settled to 1420 ppm in its 500 ns window. The nfet half was widened to 2 um (dummy 1 um), which settles to 4.8 ppm in the cell bench.
+- **False droop from the simulator.** A held current drifted by 0.14% at tt and 0.21% at ff_hot over 307 us. The cause was ngspice's default gmin of 1e-12 S on each hold node, about 2 pA, not a device. The benches that judge droop run with gmin lowered to 1e-15 S, and rshunt = 1e15 ohm keeps the operating point defined.
+- **Operating point failed with gmin lowered.** The P bench's floating hold gates had no DC path, the operating point failed and fell back to a transient start, and CPU time rose threefold. rshunt and initial conditions on the floating gates mended it.
+- **Stand-in xn floated high.** In the cell bench an unselected array left xn floating at 2.25 to 2.6 V, which read as an overstress. The bench ties xn to vrefn through 1 Gohm.
+- **N memory device too close to saturation at ff_hot.** At 28/4 um the device had only 0.08 V above its saturation voltage with xn at 0.30 V. It was changed to 40/4 um (W/L 10), which gives 0.15 V of saturation voltage at tt and 0.18 V at ff_hot.
+- **P memory device too close to saturation.** At W/L 30 the saturation voltage was 0.21 to 0.23 V against 0.30 V of drain room. It was changed to 120/2 um (W/L 60), 0.15 to 0.17 V.
+- **P sampling switch too slow with 2 pF on nout.** A 0.84/0.5 um switch settled to 104 ppm. It was widened to 1.68/0.5 um with a 0.84/0.5 um dummy, 25 ppm at 2 pF.
+
+## Level shifter
+
+- **Output undershoot past the thick-oxide rating.** The first shifter drove its thick-oxide pull-downs straight from the 1.8 V input. Their gate-drain capacitance took the falling output 0.23 V below ground at tt and 0.32 V at ff_hot, which put 5.8 V across the pfets that the output drives when vddh is 5.5 V. The pull-downs are now thin-oxide devices under thick-oxide cascodes whose gates sit at vdd, so no gate edge reaches the output. The undershoot is 0.06 V at ff_hot.
