@@ -25,7 +25,7 @@ velec elec_src 0 dc 0.5
 * until the T slots
 irefp vgp_ref 0 31.25u
 xrefp vgp_ref vgp_ref vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
-vpref_on pref_on 0 dc 1 pwl(0 1 15000n 1 15002n 0)
+vpref_on pref_on 0 dc 1 pwl(0 1 17000n 1 17002n 0)
 spref vgp_ref sbus_p pref_on 0 bench_switch
 
 * n gates likewise until the cathodic path turns off; in the dc points they
@@ -36,16 +36,16 @@ vnref_on nref_on 0 dc 0 pwl(0 1 9000n 1 9002n 0)
 snref vgn_ref sbus_n nref_on 0 bench_switch
 
 * idac stand-in
-iidac nout 0 dc 0 pwl(0 0 15000n 0 15002n 31.25u 16000n 31.25u 16002n 0 17000n 0 17002n 31.25u 18000n 31.25u 18002n 0)
+iidac nout 0 dc 0 pwl(0 0 18000n 0 18002n 31.25u 19000n 31.25u 19002n 0 20000n 0 20002n 31.25u 21000n 31.25u 21002n 0)
 
 * sequencer drivers, 2 ns edges through 1.2 kohm
-vn_on n_on_drive 0 dc 0 pwl(0 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0 16000n 0 16002n {vdd} 17000n {vdd} 17002n 0 18000n 0 18002n {vdd} 19000n {vdd} 19002n 0)
+vn_on n_on_drive 0 dc 0 pwl(0 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0 19000n 0 19002n {vdd} 20000n {vdd} 20002n 0 21000n 0 21002n {vdd} 22000n {vdd} 22002n 0)
 rn_on n_on_drive n_on 1.2k
-vsel_n0 sel_n0_drive 0 dc 0 pwl(0 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0 16000n 0 16002n {vdd} 17000n {vdd} 17002n 0 18000n 0 18002n {vdd} 19000n {vdd} 19002n 0)
+vsel_n0 sel_n0_drive 0 dc 0 pwl(0 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0 19000n 0 19002n {vdd} 20000n {vdd} 20002n 0 21000n 0 21002n {vdd} 22000n {vdd} 22002n 0)
 rsel_n0 sel_n0_drive sel_n0 1.2k
-vsmp_n0 smp_n0_drive 0 dc {vdd} pwl(0 {vdd} 9000n {vdd} 9002n 0 16000n 0 16002n {vdd} 16500n {vdd} 16502n 0 18000n 0 18002n {vdd} 18500n {vdd} 18502n 0)
+vsmp_n0 smp_n0_drive 0 dc {vdd} pwl(0 {vdd} 9000n {vdd} 9002n 0 19000n 0 19002n {vdd} 19500n {vdd} 19502n 0 21000n 0 21002n {vdd} 21500n {vdd} 21502n 0)
 rsmp_n0 smp_n0_drive smp_n0 1.2k
-vsmpb_n0 smpb_n0_drive 0 dc 0 pwl(0 0 9000n 0 9002n {vdd} 16000n {vdd} 16002n 0 16500n 0 16502n {vdd} 18000n {vdd} 18002n 0 18500n 0 18502n {vdd})
+vsmpb_n0 smpb_n0_drive 0 dc 0 pwl(0 0 9000n 0 9002n {vdd} 19000n {vdd} 19002n 0 19500n 0 19502n {vdd} 21000n {vdd} 21002n 0 21500n 0 21502n {vdd})
 rsmpb_n0 smpb_n0_drive smpb_n0 1.2k
 vsel_n sel_n_drive 0 dc 0 pwl(0 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0)
 rsel_n sel_n_drive sel_n 1.2k
@@ -53,25 +53,25 @@ vsmp_n smp_n_drive 0 dc {vdd} pwl(0 {vdd} 9000n {vdd} 9002n 0)
 rsmp_n smp_n_drive smp_n 1.2k
 vsmpb_n smpb_n_drive 0 dc 0 pwl(0 0 9000n 0 9002n {vdd})
 rsmpb_n smpb_n_drive smpb_n 1.2k
-vp_on p_on_drive 0 dc 0 pwl(0 0 9000n 0 9002n {vdd} 19000n {vdd} 19002n 0)
+vp_on p_on_drive 0 dc 0 pwl(0 0 10000n 0 10002n {vdd} 17000n {vdd} 17002n 0 18000n 0 18002n {vdd} 22000n {vdd} 22002n 0)
 rp_on p_on_drive p_on 1.2k
-vsel_p sel_p_drive 0 dc 0 pwl(0 0 9000n 0 9002n {vdd} 15000n {vdd} 15002n 0)
+vsel_p sel_p_drive 0 dc 0 pwl(0 0 10000n 0 10002n {vdd} 17000n {vdd} 17002n 0)
 rsel_p sel_p_drive sel_p 1.2k
-vsmp_p smp_p_drive 0 dc {vdd} pwl(0 {vdd} 15000n {vdd} 15002n 0)
+vsmp_p smp_p_drive 0 dc {vdd} pwl(0 {vdd} 17000n {vdd} 17002n 0)
 rsmp_p smp_p_drive smp_p 1.2k
-vsel_t sel_t_drive 0 dc 0 pwl(0 0 15000n 0 15002n {vdd} 19000n {vdd} 19002n 0)
+vsel_t sel_t_drive 0 dc 0 pwl(0 0 18000n 0 18002n {vdd} 22000n {vdd} 22002n 0)
 rsel_t sel_t_drive sel_t 1.2k
-vsmp_t smp_t_drive 0 dc 0 pwl(0 0 15000n 0 15002n {vdd} 15500n {vdd} 15502n 0 17000n 0 17002n {vdd} 17500n {vdd} 17502n 0)
+vsmp_t smp_t_drive 0 dc 0 pwl(0 0 18000n 0 18002n {vdd} 18500n {vdd} 18502n 0 20000n 0 20002n {vdd} 20500n {vdd} 20502n 0)
 rsmp_t smp_t_drive smp_t 1.2k
-vout_en out_en_drive 0 dc 0 pwl(0 0 3000n 0 3002n {vdd} 8000n {vdd} 8002n 0 10000n 0 10002n {vdd} 15000n {vdd} 15002n 0)
+vout_en out_en_drive 0 dc 0 pwl(0 0 3000n 0 3002n {vdd} 8000n {vdd} 8002n 0 11000n 0 11002n {vdd} 16000n {vdd} 16002n 0)
 rout_en out_en_drive out_en 1.2k
-vdump_en dump_en_drive 0 dc 0 pwl(0 0 2000n 0 2002n {vdd} 3000n {vdd} 3002n 0 9000n 0 9002n {vdd} 10000n {vdd} 10002n 0)
+vdump_en dump_en_drive 0 dc 0 pwl(0 0 2000n 0 2002n {vdd} 3000n {vdd} 3002n 0 10000n 0 10002n {vdd} 11000n {vdd} 11002n 0)
 rdump_en dump_en_drive dump_en 1.2k
-viso_n_en iso_n_en_drive 0 dc 0 pwl(0 0 16000n 0 16002n {vdd} 17000n {vdd} 17002n 0 18000n 0 18002n {vdd} 19000n {vdd} 19002n 0)
+viso_n_en iso_n_en_drive 0 dc 0 pwl(0 0 19000n 0 19002n {vdd} 20000n {vdd} 20002n 0 21000n 0 21002n {vdd} 22000n {vdd} 22002n 0)
 riso_n_en iso_n_en_drive iso_n_en 1.2k
-viso_p_en iso_p_en_drive 0 dc 0 pwl(0 0 15000n 0 15002n {vdd} 16000n {vdd} 16002n 0 17000n 0 17002n {vdd} 18000n {vdd} 18002n 0)
+viso_p_en iso_p_en_drive 0 dc 0 pwl(0 0 18000n 0 18002n {vdd} 19000n {vdd} 19002n 0 20000n 0 20002n {vdd} 21000n {vdd} 21002n 0)
 riso_p_en iso_p_en_drive iso_p_en 1.2k
-vdis dis_drive 0 dc 0 pwl(0 0 19000n 0 19002n {vdd})
+vdis dis_drive 0 dc 0 pwl(0 0 22000n 0 22002n {vdd})
 rdis dis_drive dis 1.2k
 
 * arrays; n gates take vgn_rep from the park switch when sampled with iso_n open
@@ -91,11 +91,9 @@ xout nout xn xp gn gp sbus_n sbus_p elec vmid vrefn vrefp out_en dump_en n_on p_
 xdis elec vmid dis vdd_stage vddh_stage vss rq_dis
 
 .control
-set level = 0
-op
-let level = v(vdd)
-let elec_hi = v(vddh) - 0.7
-let elec_mid = v(vmid)
+let level = @vdd[dc]
+let elec_hi = @vddh[dc] - 0.7
+let elec_mid = @vmid[dc]
 set level = $&level
 set elec_hi = $&elec_hi
 set elec_mid = $&elec_mid
@@ -111,6 +109,11 @@ alter vsmp_n dc = $level
 alter vsmpb_n dc = 0
 alter velec dc = 0.5
 op
+let dbg_vrefn = v(vrefn)
+let dbg_vrefp_below_vddh = v(vddh) - v(vrefp)
+let dbg_vgn_rep = v(xout.vgn)
+let dbg_visog = v(xout.visog)
+print dbg_vrefn dbg_vrefp_below_vddh dbg_vgn_rep dbg_visog
 let dbg_cat32_mem_margin_lo = abs(@m.xnarr.xcell0.xmem.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xnarr.xcell0.xmem.msky130_fd_pr__nfet_01v8[vdsat])
 print dbg_cat32_mem_margin_lo
 let cat32_ua = -i(velec)*1e6
@@ -222,23 +225,36 @@ print ano1_ua ano1_dxp_mv ano1_ierr_pct
 
 * idle, both phases, then an n refresh right after a T slot
 save v(xn) v(xp) v(gn) v(gp) v(nout) v(sbus_n) v(elec) v(ecap) i(vdds) i(vddhs) v(xnarr.xcell0.gate)
-tran 1n 20u 0 20n
-let sentinel = -1e30
-let idle_ua = sentinel
-let ieo = sentinel
+tran 1n 23u 0 20n
+let relec_i = v(elec) - v(ecap)
+let idle_vddh = -1e30
+let idle_vdd = -1e30
+let cat_ma = -1e30
+let ano_ma = -1e30
+let xn_max = -1e30
+let sbusn_max = -1e30
+let xn_refresh_max = -1e30
+let gate_mid = -1e30
+let gate_end = -1e30
 meas tran idle_vddh avg i(vddhs) from=1u to=2u
 meas tran idle_vdd avg i(vdds) from=1u to=2u
-let idle_ua = -(idle_vddh + idle_vdd)*1e6
-let relec_i = (v(elec) - v(ecap))
 meas tran cat_ma avg relec_i from=4u to=8u
-meas tran ano_ma avg relec_i from=11u to=15u
-meas tran xn_max max v(xn) from=0 to=20u
-meas tran sbusn_max max v(sbus_n) from=0 to=20u
-meas tran xn_refresh_max max v(xn) from=16u to=17u
-meas tran gate_a find v(xnarr.xcell0.gate) at=16.45u
-meas tran gate_b find v(xnarr.xcell0.gate) at=16.499u
+meas tran ano_ma avg relec_i from=12u to=16u
+meas tran xn_max max v(xn) from=0 to=23u
+meas tran sbusn_max max v(sbus_n) from=0 to=23u
+meas tran xn_refresh_max max v(xn) from=19u to=20u
+meas tran gate_mid find v(xnarr.xcell0.gate) at=19.45u
+meas tran gate_end find v(xnarr.xcell0.gate) at=19.499u
+let outstage_meas_failed = 0
+foreach name idle_vddh idle_vdd cat_ma ano_ma xn_max sbusn_max xn_refresh_max gate_mid gate_end
+  if $name = -1e30
+    let outstage_meas_failed = outstage_meas_failed + 1
+  end
+end
+let idle_ua = -(idle_vddh + idle_vdd)*1e6
 let cat_ma = -cat_ma
-let settle_dbg_ppm = abs(gate_b - gate_a)*10*1e6
-print idle_ua cat_ma ano_ma xn_max sbusn_max xn_refresh_max settle_dbg_ppm
+* gm/I of the memory device is about 12/V
+let dbg_settle_ppm = abs(gate_end - gate_mid)*12e6
+print outstage_meas_failed idle_ua cat_ma ano_ma xn_max sbusn_max xn_refresh_max dbg_settle_ppm
 .endc
 .end

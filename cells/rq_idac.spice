@@ -126,7 +126,13 @@ xsof xf enokb sj sj sky130_fd_pr__pfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.
 xsdf xf gdumpf dump dump sky130_fd_pr__pfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * output cascode, and its copy that returns the dumped current to vdd
-xout iout vgc sum vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=6 $ about 6 uA a finger
+xout ocas vgc sum vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=6 $ about 6 uA a finger
+
+* output gate at ls. In N slots iout falls to the N cell's gate voltage, below
+* the parked sum, and the cascode alone then conducted backwards into iout.
+* With its gate at 0 this device blocks both ways; on, it is a second cascode.
+xoen iout ls ocas vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=6
+cwocas ocas vss 3f
 xdump vdd vgc dump vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=6
 
 * While en is low, sum is parked at vgc so the output cascode is off and iout

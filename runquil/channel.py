@@ -9,7 +9,6 @@ import sys
 import numpy as np
 
 from . import deck, netlist, overstress
-from .gen import analog_lines, pin_names
 from .measure import MeasureError, amplitude_error_pct, charge, mismatch_pct
 
 CELLS = 32
@@ -19,7 +18,7 @@ DIS_US = 10
 TRIM = 15
 TARGET_A = 1e-3
 DRIVE_OHMS = "1.2k"
-FRAME_START_US = 2.0   # the clock edge that takes trig
+FRAME_START_US = deck.POWER_UP_S * 1e6   # the clock edge that takes trig
 IDLE_US = 6.0
 
 
@@ -63,12 +62,11 @@ def sequencer(folder, vdd):
         "vclk s_clk 0 pulse(0 {vdd} 0 2n 2n 498n 1u)",
         f"rclk s_clk clk {DRIVE_OHMS}",
         "cclk clk 0 5f",
-        "vrst s_rst_n 0 pwl(0 0 1.2u 0 1.202u {vdd})",
+        f"vrst s_rst_n 0 pwl(0 0 {start - 1.8}u 0 {start - 1.798}u {{vdd}})",
         f"rrst s_rst_n rst_n {DRIVE_OHMS}",
         f"vtrig s_trig 0 pwl(0 0 {start - 0.3}u 0 {start - 0.298}u {{vdd}} {start + 0.7}u {{vdd}} {start + 0.702}u 0)",
         f"rtrig s_trig trig {DRIVE_OHMS}",
         *pin_sources(vdd),
-        "xseq " + " ".join(pin_names() + analog_lines() + ["vdd"]) + " rq_seq_bridge",
     ]
 
 
@@ -85,9 +83,8 @@ def sweep(vddh):
 
 
 def build(env, mode):
-    subcircuits = netlist.read([env["cells"], deck.ROOT / "cells" / "rq_channel.spice"])
-    ports = ["elec", "vmid", "ibias", *analog_lines(), "vdd", "vddh", "0"]
-    devices = netlist.flatten(subcircuits, "rq_channel", "xchan", ports)
+    subcircuits = netlist.read([env["cells"], deck.ROOT / "cells" / "rq_channel.spice"], top="rq_channel")
+    devices = netlist.flatten(subcircuits, "rq_channel", "", [])
     stop = slots_us()["end"] + IDLE_US
     lines = deck.head(f"* whole channel, {CELLS} cells, {PHASE_US} us phases, {mode}", env["header"], env["cells"], env["vddh"])
     lines += ["", *sequencer(env["folder"], env["vdd"]), ""]
@@ -97,7 +94,7 @@ def build(env, mode):
     if mode == "channel":
         nodes = sorted({node for device in devices for node in device.nodes if node not in ("0", *probes)})
         writes.append("write nodes.raw " + " ".join(f"v({node})" for node in nodes))
-    lines += ["", ".control", "set filetype=binary", f"tran 200n {stop}u", *writes, ".endc", ".end"]
+    lines += ["", ".control", "set filetype=binary", f"tran 200n {stop}u", "rusage all", *writes, deck.probe_write("main"), ".endc", ".end"]
     return devices, lines
 
 

@@ -5,10 +5,14 @@ import subprocess
 from pathlib import Path
 
 from . import raw
-from .gen import analog_lines
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# A deck starts from a power-up: the operating point with every supply at zero is
+# trivial, where the full channel's fails gmin and source stepping.
+RAMP = "2u"
+POWER_UP_S = 6e-6
 
 
 def environment():
@@ -23,24 +27,30 @@ def environment():
         raise SystemExit(f"{missing} is not set: this bench runs under signoff") from None
 
 
-def head(title, header, cells, vddh):
+def head(title, header, cells, vddh, top=None):
     return [
         title,
         f".include {header}",
         f".include {cells}",
-        f".include {ROOT / 'cells' / 'rq_channel.spice'}",
         f".param vddh={vddh}",
+        f".include {top or ROOT / 'cells' / 'rq_channel.spice'}",
         "",
-        "* supplies; the reference current comes from its own supply",
-        "vdd vdd 0 {vdd}",
-        "vddh vddh 0 {vddh}",
-        "vmid vmid 0 {vddh/2}",
-        "vref_sup ref_sup 0 {vddh}",
-        "iref ref_sup ibias 5u",
+        "* supplies ramp up from zero, the reference current from its own supply",
+        f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})",
+        f"vddh vddh 0 pwl(0 0 {RAMP} {{vddh}})",
+        f"vmid vmid 0 pwl(0 0 {RAMP} {{vddh/2}})",
+        f"vref_sup ref_sup 0 pwl(0 0 {RAMP} {{vddh}})",
+        f"iref ref_sup ibias pwl(0 0 {RAMP} 5u)",
         "",
-        "* channel",
-        "xchan " + " ".join(["elec", "vmid", "ibias", *analog_lines(), "vdd", "vddh", "0"]) + " rq_channel",
     ]
+
+
+# internal nodes written beside each run's figures, for reading a failed run
+PROBES = ["nout", "xn", "xp", "gn", "gp", "sbus_n", "sbus_p", "vrefn", "vrefp"]
+
+
+def probe_write(name):
+    return f"write {name}_probes.raw " + " ".join(f"v({node})" for node in PROBES) + " v(elec)"
 
 
 def electrode():

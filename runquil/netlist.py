@@ -40,9 +40,13 @@ def _logical_lines(text):
     return lines
 
 
-def read(paths):
-    """Subcircuits by lower-case name, from SPICE files."""
+def read(paths, top=None):
+    """Subcircuits by lower-case name, from SPICE files.
+
+    With top, the instances outside any subcircuit form one more, of that name and no ports.
+    """
     found = {}
+    outside = Subcircuit(top.lower(), [], []) if top else None
     for path in paths:
         current = None
         for line in _logical_lines(Path(path).read_text()):
@@ -58,13 +62,16 @@ def read(paths):
                     raise NetlistError(f"{path}: .ends with no .subckt")
                 found[current.name] = current
                 current = None
-            elif current is not None and head[0] == "x":
+            elif head[0] == "x" and (current is not None or outside is not None):
                 nodes = [word for word in words[1:] if "=" not in word]
                 if len(nodes) < 2:
                     raise NetlistError(f"{path}: instance with no master: {line!r}")
-                current.instances.append((words[0].lower(), [node.lower() for node in nodes[:-1]], nodes[-1].lower()))
+                (current or outside).instances.append((words[0].lower(), [node.lower() for node in nodes[:-1]],
+                                                       nodes[-1].lower()))
         if current is not None:
             raise NetlistError(f"{path}: .subckt {current.name} is never closed")
+    if outside is not None:
+        found[outside.name] = outside
     return found
 
 
@@ -84,15 +91,16 @@ def flatten(subcircuits, top, instance, connections):
     def node(name):
         if name in ("0", "gnd"):
             return "0"
-        return names.get(name, f"{instance}.{name}")
+        return names.get(name, f"{instance}.{name}" if instance else name)
 
     devices = []
     for name, nodes, master in cell.instances:
         flat = tuple(node(one) for one in nodes)
+        path = f"{instance}.{name}" if instance else name
         if KIT_DEVICE.fullmatch(master):
-            devices.append(Device(f"{instance}.{name}", master, flat))
+            devices.append(Device(path, master, flat))
         elif master in subcircuits:
-            devices += flatten(subcircuits, master, f"{instance}.{name}", list(flat))
+            devices += flatten(subcircuits, master, path, list(flat))
         else:
             raise NetlistError(f"{instance}.{name}: no subcircuit {master}")
     return devices

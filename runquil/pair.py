@@ -15,6 +15,7 @@ from .measure import MeasureError, charge, droop_pct, mismatch_pct
 from .schedule import slot, sources, times
 
 PHASE_SLOTS = 100
+TRIM = 15
 GAP_SLOTS = 10
 LONG = 4e-6
 
@@ -38,7 +39,7 @@ def read(side, mark, idac=True):
 def schedule():
     idle = slot()
     waiting = slot("idac_on")
-    slots = [idle, idle]
+    slots = [idle] * int(round(deck.POWER_UP_S / 1e-6))
 
     # plain mirrors: P_0 copies T's gate, N_0 copies N_1's
     slots += [p_refresh(32, also=("smp_p0",)) for _ in range(3)]
@@ -67,6 +68,28 @@ def schedule():
     wait = int(round((n_open + 307e-6 - 1e-6 - now) / 1e-6))
     slots += [idle] * max(wait, 0) + read("n", "n_late", idac=False) + [idle]
     return slots
+
+
+def cut_top(folder):
+    """The channel with its P array cut down: P_0 and T keep their shifters, the
+    other 31 cells are cores whose vddh-level controls are held off."""
+    kept, skipping = [], False
+    for line in (deck.ROOT / "cells" / "rq_channel.spice").read_text().split("\n"):
+        if line.startswith("xparr "):
+            skipping = True
+            continue
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        kept.append(line)
+    kept += ["* P array cut down for the pair bench",
+             "xpc0 xp sbus_p sel_p0 smp_p0 vdd vddh 0 rq_pcell",
+             "xpc32 xp sbus_p sel_p32 smp_p32 vdd vddh 0 rq_pcell",
+             *(f"xpc{cell} xp sbus_p vddh vddh 0 vddh 0 rq_pcore" for cell in range(1, 32)),
+             "cpa_xp xp 0 250f", "cpa_sbus sbus_p 0 200f", ""]
+    path = folder / "pair_top.spice"
+    path.write_text("\n".join(kept))
+    return path
 
 
 def marks(slots):
@@ -112,9 +135,10 @@ def main():
     env = deck.environment()
     slots = schedule()
     end = times(slots)[1]
-    lines = deck.head("* pair bench: P_0, T and N_0 through the output stage", env["header"], env["cells"], env["vddh"])
-    lines += ["", "* control lines from the bench", *sources(slots, env["vdd"]), "", *deck.electrode(), "",
-              ".control", "set filetype=binary", f"tran 200n {end:.9g}", "write pair.raw i(vmid) i(vielec)", ".endc", ".end"]
+    lines = deck.head("* pair bench: P_0, T and N_0 through the output stage", env["header"], env["cells"], env["vddh"],
+                      top=cut_top(env["folder"]))
+    lines += ["", "* control lines from the bench", *sources(slots, env["vdd"], held=[f"trim_q{bit}" for bit in range(5) if TRIM >> bit & 1]), "", *deck.electrode(), "",
+              ".control", "set filetype=binary", f"tran 200n {end:.9g}", "rusage all", "write pair.raw i(vmid) i(vielec)", deck.probe_write("pair"), ".endc", ".end"]
     try:
         waves = deck.simulate(env["folder"], "pair", lines, env["corner"])
         found = figures(waves, slots)

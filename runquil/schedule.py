@@ -67,11 +67,16 @@ def pwl(corners, vdd, end):
     return " ".join(f"{when:.9g} {volts:.6g}" for when, volts in points)
 
 
-def sources(slots, vdd):
-    """SPICE lines that drive every control line of rq_channel through a driver's resistance."""
+def sources(slots, vdd, held=()):
+    """SPICE lines that drive every control line of rq_channel through a driver's resistance.
+
+    Lines in held stay high for the whole run.
+    """
     lines = []
     for line in analog_lines():
         corners, end = levels(slots, line)
+        if line in held:
+            corners = [(0.0, 1)]
         if len(corners) == 1 and corners[0][1] == 0:
             lines.append(f"r{line} {line} 0 {DRIVE_OHMS}")
             continue

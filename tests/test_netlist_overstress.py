@@ -31,6 +31,14 @@ def test_flatten_names_nodes_as_ngspice(tmp_path):
     assert found[1].model == "sky130_fd_pr__pfet_g5v0d10v5"
 
 
+def test_top_level_instances_keep_their_node_names(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS + "xa p q vddh 0 mid\nr1 p 0 1k\n")
+    found = netlist.flatten(netlist.read([path], top="chip"), "chip", "", [])
+    assert [device.path for device in found][:2] == ["xa.xl1.xm1", "xa.xl1.xm2"]
+    assert found[0].nodes == ("p", "xa.inner", "0", "0")
+
+
 def test_flatten_with_a_missing_master_or_wrong_port_count_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(CELLS.replace("leaf\n.ends mid", "nothing\n.ends mid"))

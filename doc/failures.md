@@ -15,3 +15,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 ## Level shifter
 
 - **Output undershoot past the thick-oxide rating.** The first shifter drove its thick-oxide pull-downs straight from the 1.8 V input. Their gate-drain capacitance took the falling output 0.23 V below ground at tt and 0.32 V at ff_hot, which put 5.8 V across the pfets that the output drives when vddh is 5.5 V. The pull-downs are now thin-oxide devices under thick-oxide cascodes whose gates sit at vdd, so no gate edge reaches the output. The undershoot is 0.06 V at ff_hot.
+
+## Channel top level
+
+- **Dead channel from a wide subcircuit.** With the channel's top level written as one subcircuit of 182 ports, and the sequencer's bridges as one of 221, no block drew supply current and the reference pin charged to 16 V. ngspice mis-connected the ports: a wrapper around the bias block alone failed from 102 ports on, with any port names, and worked with 101. Both are now top-level netlist fragments that the decks include, so no subcircuit has more than 100 ports (the N array has exactly 100).
+- **Operating point of the whole channel.** gmin stepping and source stepping both failed, ngspice fell back to a transient start, and the biases settled at zero. The channel and pair decks now start from a supply ramp over 2 us, whose operating point with every supply at zero is trivial, and begin the frame after 6 us.
