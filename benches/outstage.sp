@@ -39,25 +39,25 @@ snref vgn_ref sbus_n nref_on 0 bench_switch
 iidac nout 0 dc 0 pwl(0 0 18000n 0 18002n 31.25u 19000n 31.25u 19002n 0 20000n 0 20002n 31.25u 21000n 31.25u 21002n 0)
 
 * sequencer drivers, 2 ns edges through 1.2 kohm
-vn_on n_on_drive 0 dc 0 pwl(0 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0 19000n 0 19002n {vdd} 20000n {vdd} 20002n 0 21000n 0 21002n {vdd} 22000n {vdd} 22002n 0)
+vn_on n_on_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0 19000n 0 19002n {vdd} 20000n {vdd} 20002n 0 21000n 0 21002n {vdd} 22000n {vdd} 22002n 0)
 rn_on n_on_drive n_on 1.2k
-vsel_n0 sel_n0_drive 0 dc 0 pwl(0 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0 19000n 0 19002n {vdd} 20000n {vdd} 20002n 0 21000n 0 21002n {vdd} 22000n {vdd} 22002n 0)
+vsel_n0 sel_n0_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0 19000n 0 19002n {vdd} 20000n {vdd} 20002n 0 21000n 0 21002n {vdd} 22000n {vdd} 22002n 0)
 rsel_n0 sel_n0_drive sel_n0 1.2k
-vsmp_n0 smp_n0_drive 0 dc {vdd} pwl(0 {vdd} 9000n {vdd} 9002n 0 19000n 0 19002n {vdd} 19500n {vdd} 19502n 0 21000n 0 21002n {vdd} 21500n {vdd} 21502n 0)
+vsmp_n0 smp_n0_drive 0 dc 0 pwl(0 {vdd} 9000n {vdd} 9002n 0 19000n 0 19002n {vdd} 19500n {vdd} 19502n 0 21000n 0 21002n {vdd} 21500n {vdd} 21502n 0)
 rsmp_n0 smp_n0_drive smp_n0 1.2k
-vsmpb_n0 smpb_n0_drive 0 dc 0 pwl(0 0 9000n 0 9002n {vdd} 19000n {vdd} 19002n 0 19500n 0 19502n {vdd} 21000n {vdd} 21002n 0 21500n 0 21502n {vdd})
+vsmpb_n0 smpb_n0_drive 0 dc {vdd} pwl(0 0 9000n 0 9002n {vdd} 19000n {vdd} 19002n 0 19500n 0 19502n {vdd} 21000n {vdd} 21002n 0 21500n 0 21502n {vdd})
 rsmpb_n0 smpb_n0_drive smpb_n0 1.2k
-vsel_n sel_n_drive 0 dc 0 pwl(0 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0)
+vsel_n sel_n_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0)
 rsel_n sel_n_drive sel_n 1.2k
-vsmp_n smp_n_drive 0 dc {vdd} pwl(0 {vdd} 9000n {vdd} 9002n 0)
+vsmp_n smp_n_drive 0 dc 0 pwl(0 {vdd} 9000n {vdd} 9002n 0)
 rsmp_n smp_n_drive smp_n 1.2k
-vsmpb_n smpb_n_drive 0 dc 0 pwl(0 0 9000n 0 9002n {vdd})
+vsmpb_n smpb_n_drive 0 dc {vdd} pwl(0 0 9000n 0 9002n {vdd})
 rsmpb_n smpb_n_drive smpb_n 1.2k
-vp_on p_on_drive 0 dc 0 pwl(0 0 10000n 0 10002n {vdd} 17000n {vdd} 17002n 0 18000n 0 18002n {vdd} 22000n {vdd} 22002n 0)
+vp_on p_on_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 10000n 0 10002n {vdd} 17000n {vdd} 17002n 0 18000n 0 18002n {vdd} 22000n {vdd} 22002n 0)
 rp_on p_on_drive p_on 1.2k
-vsel_p sel_p_drive 0 dc 0 pwl(0 0 10000n 0 10002n {vdd} 17000n {vdd} 17002n 0)
+vsel_p sel_p_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 10000n 0 10002n {vdd} 17000n {vdd} 17002n 0)
 rsel_p sel_p_drive sel_p 1.2k
-vsmp_p smp_p_drive 0 dc {vdd} pwl(0 {vdd} 17000n {vdd} 17002n 0)
+vsmp_p smp_p_drive 0 dc 0 pwl(0 {vdd} 17000n {vdd} 17002n 0)
 rsmp_p smp_p_drive smp_p 1.2k
 vsel_t sel_t_drive 0 dc 0 pwl(0 0 18000n 0 18002n {vdd} 22000n {vdd} 22002n 0)
 rsel_t sel_t_drive sel_t 1.2k
@@ -65,7 +65,7 @@ vsmp_t smp_t_drive 0 dc 0 pwl(0 0 18000n 0 18002n {vdd} 18500n {vdd} 18502n 0 20
 rsmp_t smp_t_drive smp_t 1.2k
 vout_en out_en_drive 0 dc 0 pwl(0 0 3000n 0 3002n {vdd} 8000n {vdd} 8002n 0 11000n 0 11002n {vdd} 16000n {vdd} 16002n 0)
 rout_en out_en_drive out_en 1.2k
-vdump_en dump_en_drive 0 dc 0 pwl(0 0 2000n 0 2002n {vdd} 3000n {vdd} 3002n 0 10000n 0 10002n {vdd} 11000n {vdd} 11002n 0)
+vdump_en dump_en_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 2000n 0 2002n {vdd} 3000n {vdd} 3002n 0 10000n 0 10002n {vdd} 11000n {vdd} 11002n 0)
 rdump_en dump_en_drive dump_en 1.2k
 viso_n_en iso_n_en_drive 0 dc 0 pwl(0 0 19000n 0 19002n {vdd} 20000n {vdd} 20002n 0 21000n 0 21002n {vdd} 22000n {vdd} 22002n 0)
 riso_n_en iso_n_en_drive iso_n_en 1.2k
@@ -172,7 +172,7 @@ alter vsel_p dc = $level
 alter vsmp_p dc = $level
 alter velec dc = 0.5
 op
-let dbg_ano32_mem_margin_lo = abs(@m.xparr.xcell0.xmem.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xparr.xcell0.xmem.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let dbg_ano32_mem_margin_lo = abs(@m.xparr.xcell0.xcore.xmem.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xparr.xcell0.xcore.xmem.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 print dbg_ano32_mem_margin_lo
 let ano32_ua = i(velec)*1e6
 let ano32_x_lo = v(xp)
@@ -186,7 +186,7 @@ set i_mid = $&ano32_i_mid
 set x_mid = $&ano32_x_mid
 alter velec dc = $elec_hi
 op
-let dbg_ano32_mem_margin_hi = abs(@m.xparr.xcell0.xmem.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xparr.xcell0.xmem.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let dbg_ano32_mem_margin_hi = abs(@m.xparr.xcell0.xcore.xmem.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xparr.xcell0.xcore.xmem.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 print dbg_ano32_mem_margin_hi
 let ano32_i_hi = i(velec)*1e6
 let ano32_x_hi = v(xp)
@@ -200,7 +200,7 @@ alter vsel_t dc = $level
 alter vsmp_t dc = $level
 alter velec dc = 0.5
 op
-let dbg_ano1_mem_margin_lo = abs(@m.xparr.xcell32.xmem.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xparr.xcell32.xmem.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let dbg_ano1_mem_margin_lo = abs(@m.xparr.xcell32.xcore.xmem.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xparr.xcell32.xcore.xmem.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 print dbg_ano1_mem_margin_lo
 let ano1_ua = i(velec)*1e6
 let ano1_x_lo = v(xp)
@@ -214,7 +214,7 @@ set i_mid = $&ano1_i_mid
 set x_mid = $&ano1_x_mid
 alter velec dc = $elec_hi
 op
-let dbg_ano1_mem_margin_hi = abs(@m.xparr.xcell32.xmem.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xparr.xcell32.xmem.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let dbg_ano1_mem_margin_hi = abs(@m.xparr.xcell32.xcore.xmem.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xparr.xcell32.xcore.xmem.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 print dbg_ano1_mem_margin_hi
 let ano1_i_hi = i(velec)*1e6
 let ano1_x_hi = v(xp)
@@ -236,8 +236,8 @@ let sbusn_max = -1e30
 let xn_refresh_max = -1e30
 let gate_mid = -1e30
 let gate_end = -1e30
-meas tran idle_vddh avg i(vddhs) from=1u to=2u
-meas tran idle_vdd avg i(vdds) from=1u to=2u
+meas tran idle_vddh avg i(vddhs) from=1.5u to=2u
+meas tran idle_vdd avg i(vdds) from=1.5u to=2u
 meas tran cat_ma avg relec_i from=4u to=8u
 meas tran ano_ma avg relec_i from=12u to=16u
 meas tran xn_max max v(xn) from=0 to=23u

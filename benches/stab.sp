@@ -1,5 +1,7 @@
 Runquil booster loop stability, loop broken at each booster's inverting input
-.option noopiter klu rshunt=1e14
+* The loop gain needs no droop-level accuracy, and the project's tighter
+* reltol and gmin triple the operating points' cost here.
+.option noopiter klu rshunt=1e14 reltol=1e-3 gmin=1e-12
 
 * supplies and bench references
 vdd vdd 0 {vdd}

@@ -27,16 +27,15 @@ xinvnp n_off n_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xclgn gn n_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpkn xn n_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* p path off: gp clamp and xp park
-* The clamp's gate releases over some 60 ns, so gp stays clamped while the
-* dump settles nout, and the clamp is weak, so gp rises gently when the path
-* turns off. The park keeps xp at vddh, where selecting cells cannot step it.
+* p path off: gp clamp
+* The clamp is strong but its gate moves over some 50 ns each way: it still
+* holds gp while the dump settles nout after the path turns on, and it lets gp
+* rise gently when the path turns off.
 xlsp p_on p_on_h p_on_hb vdd vddh vss rq_ls
 xdlp1 p_on_d p_on_hb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdlp2 p_on_d p_on_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdlp2 p_on_d p_on_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcdl p_on_d vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xclgp gp p_on_d vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpkp xp p_on_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xclgp gp p_on_d vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * gn ceiling near 2 V, keeps xn below 2 V with no cell selected
 xclmax vss vlim gn gn sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,10 +1,24 @@
 `timescale 1ns / 1ps
 
-// one input and one output vector for d_cosim; the first bridge node is the MSB
+// One input and one output vector on the SPICE side, in ports of 32 bits or
+// less: the Icarus interface of d_cosim mis-orders a wider port or hangs on it.
+// Ports follow each other in declaration order, each with its MSB first.
 module rq_seq_cosim (
-    input  logic [43:0]  pins,
-    output logic [176:0] lines
+    input  logic [31:0] pins_a,
+    input  logic [11:0] pins_b,
+    output logic [31:0] lines_a,
+    output logic [31:0] lines_b,
+    output logic [31:0] lines_c,
+    output logic [31:0] lines_d,
+    output logic [31:0] lines_e,
+    output logic [16:0] lines_f
 );
+
+  logic [43:0]  pins;
+  logic [176:0] lines;
+
+  assign pins = {pins_a, pins_b};
+  assign {lines_a, lines_b, lines_c, lines_d, lines_e, lines_f} = lines;
 
   rq_seq seq (
       .clk      (pins[43]),

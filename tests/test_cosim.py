@@ -1,0 +1,48 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from runquil.gen import PINS
+
+ROOT = Path(__file__).resolve().parent.parent
+VVP = ROOT / "build" / "rtl" / "rq_seq.vvp"
+
+# (line, time in us, expected level) for a frame taken at the edge at 6 us
+EXPECTED = [
+    ("sel_p0", 6.3, 1), ("smp_p0", 6.3, 1), ("smp_p0", 6.8, 0), ("sel_p1", 7.3, 1), ("sel_p0", 7.3, 0),
+    ("sel_p32", 38.3, 1), ("smp_p32", 38.3, 1), ("idac_en", 38.3, 1),
+    ("sel_n0", 39.3, 1), ("smp_n0", 39.3, 1), ("smpb_n0", 39.3, 0), ("smp_n0", 39.8, 0), ("smpb_n0", 39.8, 1),
+    ("iso_n_en", 39.3, 1), ("idac_en", 39.3, 0), ("sel_p32", 39.3, 1), ("n_on", 39.3, 1),
+    ("sel_n1", 41.3, 1), ("trim_q0", 10.0, 1), ("trim_q4", 10.0, 0),
+]
+
+
+def test_bridge_order_matches_the_frame(tmp_path):
+    if not VVP.exists():
+        pytest.fail(f"{VVP} is missing: run make rtl")
+    (tmp_path / "rq_seq.vvp").symlink_to(VVP)
+    bridge = (ROOT / "sim" / "rq_seq_bridge.spice").read_text().replace("$ROOT/build/rtl/rq_seq.vvp", "./rq_seq.vvp")
+    (tmp_path / "bridge.spice").write_text(bridge)
+    levels = {"n_cat": 3, "n_ano": 3, "t_phase": 5, "t_gap": 2, "t_dis": 2, "trim": 15, "dis_en": 1, "cat_first": 1}
+    deck = ["bridge order", ".param vdd=1.8", ".include bridge.spice",
+            "vclk clk 0 pulse(0 1.8 0 2n 2n 498n 1u)", "vrst rst_n 0 pwl(0 0 4.2u 0 4.202u 1.8)",
+            "vtrig trig 0 pwl(0 0 5.7u 0 5.702u 1.8 6.7u 1.8 6.702u 0)"]
+    for pin in PINS[3:]:
+        name = pin.rstrip("0123456789")
+        bit = int(pin[len(name):]) if pin[len(name):] else 0
+        deck.append(f"v{pin} {pin} 0 {1.8 if levels[name] >> bit & 1 else 0}")
+    deck += [f"rl_{line} {line} 0 100k" for line in sorted({line for line, _, _ in EXPECTED})]
+    deck += [".control", "tran 50n 44u"]
+    deck += [f"meas tran c{k} find v({line}) at={time}u" for k, (line, time, _) in enumerate(EXPECTED)]
+    deck += [".endc", ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = {}
+    for line in done.stdout.split("\n"):
+        words = line.split()
+        if len(words) >= 3 and words[0].startswith("c") and words[1] == "=":
+            found[int(words[0][1:])] = float(words[2])
+    assert len(found) == len(EXPECTED), done.stdout[-2000:]
+    wrong = [(EXPECTED[k], found[k]) for k in range(len(EXPECTED)) if abs(found[k] - 1.8 * EXPECTED[k][2]) > 0.3]
+    assert not wrong

@@ -20,3 +20,4 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **Dead channel from a wide subcircuit.** With the channel's top level written as one subcircuit of 182 ports, and the sequencer's bridges as one of 221, no block drew supply current and the reference pin charged to 16 V. ngspice mis-connected the ports: a wrapper around the bias block alone failed from 102 ports on, with any port names, and worked with 101. Both are now top-level netlist fragments that the decks include, so no subcircuit has more than 100 ports (the N array has exactly 100).
 - **Operating point of the whole channel.** gmin stepping and source stepping both failed, ngspice fell back to a transient start, and the biases settled at zero. The channel and pair decks now start from a supply ramp over 2 us, whose operating point with every supply at zero is trivial, and begin the frame after 6 us.
+- **Sequencer silent under ngspice.** With the co-simulation wrapper's ports 44 and 177 bits wide, every sequencer line stayed at 0 V. Icarus's d_cosim interface mis-ordered bits of ports wider than 32 bits and hung on some widths. The wrapper now splits both vectors into ports of 32 bits or less, which the bridge still sees as one input and one output vector. A test runs the sequencer through the bridges and checks lines against the frame.
