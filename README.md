@@ -1,0 +1,87 @@
+# Runquil
+
+Runquil is one biphasic current-stimulator channel for a wearable nerve-stimulation chip on SKY130, delivered as IP. It drives a 1 kohm and 1 uF electrode with up to 1 mA in each phase, from a 1.8 V core and a 5 V output supply. Its cathodic and anodic currents are both held in current-memory cells that are refreshed from one reference current before every pulse, so the charge of the two phases matches without relying on device matching.
+
+Before each pulse a sequencer refreshes, one cell per 1 MHz clock, 32 PMOS cells straight from a trimmed reference IDAC, and 32 NMOS cells from a PMOS transfer cell T that is sampled again from the IDAC before each of them. Every cell is sampled diode-connected around its own regulated cascode, at the drain voltage at which it will later deliver. The amplitude is a count of enabled cells of 31.25 uA each.
+
+```
+ ibias 5 uA --> rq_bias --> boosters, IDAC, output-stage references
+                                                 vddh
+ trim ----> rq_idac (sink) ---+                   |
+                              |           rq_parray: 32 cells and T
+                              |                   | xp = vddh - VREFP
+                              |           P cascode <-- rq_booster_p
+                              v                   |
+    sbus_p <-- iso_p ------- nout --- out gate ---+--> elec -- 1 kohm -- 1 uF -- vmid
+    sbus_n <-- iso_n -------  |                        +-- rq_dis --> vmid
+    (parked at VGN_rep)       |           N cascode <-- rq_booster_n
+                              |                   | xn = VREFN
+                              |           rq_narray: 32 cells
+ clk, rst_n, trig, pins --> rq_seq --> every switch, select and enable
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands set up and run the project, from its root:
+
+```
+make demo     # the whole channel at typical: prints its figures, writes doc/plots/channel_tt.png
+make test     # builds the sequencer and runs the project's tests (pytest)
+```
+
+`make demo` needs the tools below. The project's tests need ngspice, Icarus Verilog, Python 3 with NumPy, pytest and matplotlib; `.ci/run` installs the Python packages.
+
+The project needs the command `signoff` (see `signoff help`), which judges the design against the specification's rows at the typical, slow-cold and fast-hot corners. `signoff run signoff/runquil.toml` prints the verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list of open items in `signoff/pending`, which `.ci/run` prints.
+
+## Blocks
+
+| block | file | function |
+|---|---|---|
+| rq_bias | cells/rq_bias.spice | copies of the 5 uA reference for the boosters, the output stage and the IDAC |
+| rq_idac | cells/rq_idac.spice | 5-bit current-steering IDAC, 23.75 to 39.25 uA in 0.5 uA steps, thick-oxide output cascode |
+| rq_ncell, rq_narray | cells/rq_ncell.spice, cells/rq_narray.spice | NMOS memory cell (40/4 um nfet_01v8, 2 pF MIM hold, transmission-gate sampling switch with dummies), 32 cells and a dummy at each end |
+| rq_pcore, rq_pcell, rq_parray | cells/rq_pcore.spice, cells/rq_pcell.spice, cells/rq_parray.spice | PMOS memory cell (120/2 um pfet_g5v0d10v5, 2 pF hold to vddh), its two level shifters, 33 cells with T as cell 32 |
+| rq_ls | cells/rq_ls.spice | 1.8 V to vddh level shifter with cascoded pull-downs, no static current |
+| rq_booster_n, rq_booster_p | cells/rq_booster_n.spice, cells/rq_booster_p.spice | folded-cascode OTAs that hold xn at VREFN and xp at VREFP |
+| rq_out | cells/rq_out.spice | cascodes, out gate, dump, iso_n protection cascode, iso_p, sbus_n park, VREFN, VREFP and VGN_rep replicas |
+| rq_dis | cells/rq_dis.spice | 50/0.5 um thick-oxide discharge switch from elec to vmid |
+| rq_channel | cells/rq_channel.spice | the channel's top level, a netlist fragment that the benches include |
+| rq_seq | rtl/rq_seq.sv | the sequencer: frame, slot decode and the sampling-switch gating |
+
+## Sequencer pins and frame
+
+| pin | range | use |
+|---|---|---|
+| clk, rst_n, trig | 1.8 V logic | 1 MHz clock, asynchronous reset, start of one frame |
+| n_cat[4:0], n_ano[4:0] | 0 to 31 | enabled cells minus one in each phase |
+| t_phase[7:0], t_gap[7:0], t_dis[7:0] | slots of 1 us | phase width, interphase gap (at least 2), discharge time |
+| trim[4:0] | 0 to 31 | unit current 23.75 + 0.5 x code uA |
+| dis_en, cat_first | 1.8 V logic | discharge enable, cathodic phase first |
+
+Every pin is captured when trig is taken, and trig is ignored until the frame ends. A frame is 32 P refresh slots, 64 slots that alternate between T and an N cell, one settle slot that runs the first phase's path into the dump, the first phase, the gap, the second phase, one slot that runs the second path into the dump, and the discharge. The out gate alone makes both edges of each phase. A sampling switch closes for the high half of its slot and opens at the falling edge.
+
+## Benches
+
+| bench | kind | what it runs |
+|---|---|---|
+| channel | command (`python3 -m runquil.channel channel`) | the whole channel with rq_seq in d_cosim, one frame at 1 mA and 20 us phases into the electrode, and the overstress scan of every device over the frame |
+| comp | command (`python3 -m runquil.channel comp`) | the same frame with the electrode swept from 0.5 V to vddh - 0.7 V by a source in each phase |
+| pair | command (`python3 -m runquil.pair`) | IDAC to P_0, T and N_0 through the real output stage, one cell a side, full-frame timing at 100 us phases, with early and late reads of the held currents and a run of plain mirrors |
+| idac | deck benches/idac.sp | all 32 codes, one operating point each |
+| stab | deck benches/stab.sp | the loop broken at each booster's input, at both compliance ends, with one cell and with 32 cells |
+
+The decks start from a supply ramp over 2 us, since the whole channel's operating point does not converge from rest. Figures are computed by the package `runquil` (charge, mismatch, INL, phase margin, droop, settling and the overstress scan), whose tests are in `tests/`.
+
+## CPU time
+
+CPU_TABLE
+
+## Documents
+
+- `doc/design_review.rst`: the review of the architecture, with the case, fix, covering run and present figure of each finding.
+- `doc/failures.md`: design failures met so far, with cause and fix.
+- `signoff/pending`: every row not met yet, with its figure and reason, and every part of the specification not built yet.
