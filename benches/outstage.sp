@@ -25,39 +25,39 @@ velec elec_src 0 dc 0.5
 * until the T slots
 irefp vgp_ref 0 31.25u
 xrefp vgp_ref vgp_ref vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
-vpref_on pref_on 0 dc 1 pwl(0 1 17000n 1 17002n 0)
+vpref_on pref_on 0 dc 1 pwl(0 1 16000n 1 16002n 0)
 spref vgp_ref sbus_p pref_on 0 bench_switch
 
 * n gates likewise until the cathodic path turns off; in the dc points they
 * take vgn_rep from the park switch instead
 irefn vddh vgn_ref 31.25u
 xrefn vgn_ref vgn_ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-vnref_on nref_on 0 dc 0 pwl(0 1 9000n 1 9002n 0)
+vnref_on nref_on 0 dc 0 pwl(0 1 8000n 1 8002n 0)
 snref vgn_ref sbus_n nref_on 0 bench_switch
 
 * idac stand-in
 iidac nout 0 dc 0 pwl(0 0 18000n 0 18002n 31.25u 19000n 31.25u 19002n 0 20000n 0 20002n 31.25u 21000n 31.25u 21002n 0)
 
 * sequencer drivers, 2 ns edges through 1.2 kohm
-vn_on n_on_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0 19000n 0 19002n {vdd} 20000n {vdd} 20002n 0 21000n 0 21002n {vdd} 22000n {vdd} 22002n 0)
+vn_on n_on_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 2000n 0 2002n {vdd} 8000n {vdd} 8002n 0 19000n 0 19002n {vdd} 20000n {vdd} 20002n 0 21000n 0 21002n {vdd} 22000n {vdd} 22002n 0)
 rn_on n_on_drive n_on 1.2k
-vsel_n0 sel_n0_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0 19000n 0 19002n {vdd} 20000n {vdd} 20002n 0 21000n 0 21002n {vdd} 22000n {vdd} 22002n 0)
+vsel_n0 sel_n0_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 2000n 0 2002n {vdd} 8000n {vdd} 8002n 0 19000n 0 19002n {vdd} 20000n {vdd} 20002n 0 21000n 0 21002n {vdd} 22000n {vdd} 22002n 0)
 rsel_n0 sel_n0_drive sel_n0 1.2k
-vsmp_n0 smp_n0_drive 0 dc 0 pwl(0 {vdd} 9000n {vdd} 9002n 0 19000n 0 19002n {vdd} 19500n {vdd} 19502n 0 21000n 0 21002n {vdd} 21500n {vdd} 21502n 0)
+vsmp_n0 smp_n0_drive 0 dc 0 pwl(0 {vdd} 8000n {vdd} 8002n 0 19000n 0 19002n {vdd} 19500n {vdd} 19502n 0 21000n 0 21002n {vdd} 21500n {vdd} 21502n 0)
 rsmp_n0 smp_n0_drive smp_n0 1.2k
-vsmpb_n0 smpb_n0_drive 0 dc {vdd} pwl(0 0 9000n 0 9002n {vdd} 19000n {vdd} 19002n 0 19500n 0 19502n {vdd} 21000n {vdd} 21002n 0 21500n 0 21502n {vdd})
+vsmpb_n0 smpb_n0_drive 0 dc {vdd} pwl(0 0 8000n 0 8002n {vdd} 19000n {vdd} 19002n 0 19500n 0 19502n {vdd} 21000n {vdd} 21002n 0 21500n 0 21502n {vdd})
 rsmpb_n0 smpb_n0_drive smpb_n0 1.2k
-vsel_n sel_n_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 2000n 0 2002n {vdd} 9000n {vdd} 9002n 0)
+vsel_n sel_n_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 2000n 0 2002n {vdd} 8000n {vdd} 8002n 0)
 rsel_n sel_n_drive sel_n 1.2k
-vsmp_n smp_n_drive 0 dc 0 pwl(0 {vdd} 9000n {vdd} 9002n 0)
+vsmp_n smp_n_drive 0 dc 0 pwl(0 {vdd} 8000n {vdd} 8002n 0)
 rsmp_n smp_n_drive smp_n 1.2k
-vsmpb_n smpb_n_drive 0 dc {vdd} pwl(0 0 9000n 0 9002n {vdd})
+vsmpb_n smpb_n_drive 0 dc {vdd} pwl(0 0 8000n 0 8002n {vdd})
 rsmpb_n smpb_n_drive smpb_n 1.2k
-vp_on p_on_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 10000n 0 10002n {vdd} 17000n {vdd} 17002n 0 18000n 0 18002n {vdd} 22000n {vdd} 22002n 0)
+vp_on p_on_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 10000n 0 10002n {vdd} 16000n {vdd} 16002n 0 18000n 0 18002n {vdd} 22000n {vdd} 22002n 0)
 rp_on p_on_drive p_on 1.2k
-vsel_p sel_p_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 10000n 0 10002n {vdd} 17000n {vdd} 17002n 0)
+vsel_p sel_p_drive 0 dc 0 pwl(0 {vdd} 1000n {vdd} 1002n 0 10000n 0 10002n {vdd} 16000n {vdd} 16002n 0)
 rsel_p sel_p_drive sel_p 1.2k
-vsmp_p smp_p_drive 0 dc 0 pwl(0 {vdd} 17000n {vdd} 17002n 0)
+vsmp_p smp_p_drive 0 dc 0 pwl(0 {vdd} 16000n {vdd} 16002n 0)
 rsmp_p smp_p_drive smp_p 1.2k
 vsel_t sel_t_drive 0 dc 0 pwl(0 0 18000n 0 18002n {vdd} 22000n {vdd} 22002n 0)
 rsel_t sel_t_drive sel_t 1.2k

@@ -20,36 +20,24 @@ xcp5 nout gp xp xp sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=10
 xcp6 nout gp xp xp sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * n path off: gn clamp
-* The clamp is weak so that gn falls over some 20 ns; a fast fall kicks a
-* floating nout below ground.
+* The clamp is weak, so gn falls over some 20 ns and the cascode's channel
+* charge leaves through xn rather than kicking a floating nout.
 xinvnn n_off n_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvnp n_off n_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclgn gn n_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * p path off: gp clamp
-* The clamp is strong but its gate moves over some 50 ns each way: it still
-* holds gp while the dump settles nout after the path turns on, and it lets gp
-* rise gently when the path turns off.
+* The clamp is weak and its gate moves over some 50 ns each way, so gp rises
+* slowly when the path turns off and the cascode's channel charge leaves
+* through xp rather than kicking a floating nout. The dump's precharge keeps
+* nout from stepping onto gp after the path turns on.
 xlsp p_on p_on_h p_on_hb vdd vddh vss rq_ls
-xdlp1 p_on_d p_on_hb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdlp2 p_on_d p_on_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb1 p_off p_on_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb2 p_off p_on_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlp1 p_on_d p_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlp2 p_on_d p_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcdl p_on_d vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xclgp gp p_on_d vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
-
-* xp park, for some 150 ns after the path turns off only
-* When a phase ends the cells carry xp and nout to vddh, and the clamp's swing
-* of gp would then lift both above vddh once the cells are deselected. The park
-* absorbs that charge and is open otherwise, so the booster never fights it.
-xdk1 pk_dly p_on_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdk2 pk_dly p_on_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcdk pk_dly vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xdk3 pk_win pk_dly vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdk4 pk_win pk_dly vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnd1 pk_g p_on_hb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd2 pk_g pk_win vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd3 pk_g p_on_hb nd_m vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnd4 nd_m pk_win vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpkp xp pk_g vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xclgp gp p_on_d vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gn ceiling near 2 V, keeps xn below 2 V with no cell selected
 xclmax vss vlim gn gn sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

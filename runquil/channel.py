@@ -13,13 +13,13 @@ from .measure import MeasureError, amplitude_error_pct, charge, mismatch_pct
 
 CELLS = 32
 PHASE_US = 20
-GAP_US = 5
-DIS_US = 10
+GAP_US = 2
+DIS_US = 3
 TRIM = 15
 TARGET_A = 1e-3
 DRIVE_OHMS = "1.2k"
 FRAME_START_US = deck.POWER_UP_S * 1e6   # the clock edge that takes trig
-IDLE_US = 6.0
+IDLE_US = 4.0
 
 
 def slots_us():
@@ -87,6 +87,9 @@ def build(env, mode):
     devices = netlist.flatten(subcircuits, "rq_channel", "", [])
     stop = slots_us()["end"] + IDLE_US
     lines = deck.head(f"* whole channel, {CELLS} cells, {PHASE_US} us phases, {mode}", env["header"], env["cells"], env["vddh"])
+    # A relative tolerance of 1e-3, not the configuration's 1e-4, halves the time of this
+    # run, whose rows are held to 1% and 5%; the pair bench keeps 1e-4 for its ppm figures.
+    lines.insert(2, ".option reltol=1e-3")
     lines += ["", *sequencer(env["folder"], env["vdd"]), ""]
     lines += deck.electrode() if mode == "channel" else sweep(env["vddh"])
     probes = ["elec", "out_en", "vdd"]

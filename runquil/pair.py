@@ -137,6 +137,9 @@ def main():
     end = times(slots)[1]
     lines = deck.head("* pair bench: P_0, T and N_0 through the output stage", env["header"], env["cells"], env["vddh"],
                       top=cut_top(env["folder"]))
+    # ngspice's default gmin of 1e-12 S leaks about 1 pA from each hold node, which reads
+    # as 0.1% of droop over the frame; rshunt keeps the operating point defined without it.
+    lines.insert(2, ".option gmin=1e-15 rshunt=1e15")
     lines += ["", "* control lines from the bench", *sources(slots, env["vdd"], held=[f"trim_q{bit}" for bit in range(5) if TRIM >> bit & 1]), "", *deck.electrode(), "",
               ".control", "set filetype=binary", f"tran 200n {end:.9g}", "rusage all", "write pair.raw i(vmid) i(vielec)", deck.probe_write("pair"), ".endc", ".end"]
     try:
