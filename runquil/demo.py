@@ -17,10 +17,11 @@ def plot(csv, png):
     import matplotlib.pyplot as plt
 
     data = np.loadtxt(csv, delimiter=",", skiprows=1)
-    time, current, volts = data[:, 0] * 1e6, data[:, 1] * 1e3, data[:, 2]
+    # the file holds the current drawn from the electrode; plot the current into it
+    time, current, volts = data[:, 0] * 1e6, -data[:, 1] * 1e3, data[:, 2]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), dpi=100)
     top.plot(time, current, lw=0.8)
-    top.set_ylabel("electrode current (mA)")
+    top.set_ylabel("into electrode (mA)")
     top.grid(alpha=0.3)
     bottom.plot(time, volts, lw=0.8, color="tab:red")
     bottom.set_ylabel("electrode voltage (V)")

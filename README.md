@@ -22,14 +22,44 @@ Before each pulse a sequencer refreshes, one cell per 1 MHz clock, 32 PMOS cells
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, since no block is drawn yet, and names the run that made it:
+
+- A: `signoff sim signoff/runquil.toml channel comp`, all three corners, nominal devices.
+- B: `signoff sim signoff/runquil.toml stab`, all three corners.
+- C: `signoff sim signoff/runquil.toml idac --samples 3`, three seeds at each corner.
+- D: the pair runs of `signoff run signoff/runquil.toml` in a clean clone, ten seeds at each corner. That run was stopped once its pair runs had finished, so it gave no verdict.
+- E: `signoff sim signoff/runquil.toml pair --corner tt --samples 0`, and the same at ss_cold, nominal devices at the corner's temperature and at 85 C.
+
+| row | limit | figure | run | status |
+|---|---|---|---|---|
+| function_tt: worse phase's mean current against 1 mA, whole channel at tt | at most 5% | 0.25% | A | met |
+| function: the same at every corner | at most 5% | 0.35% (ss_cold) | A | met |
+| qmis_channel_20us: charge mismatch at 1 mA and 20 us phases | at most 1% | 0.15% tt, 0.18% ss_cold, 0.08% ff_hot | A | met on the schematic array; the row asks for the extracted array, which is not drawn yet |
+| qmis_stretch | at most 0.1% at tt | 0.15% | A | missed (stretch, gates nothing) |
+| qmis_one_cell: charge mismatch at one cell, worst of ten seeds | at most 3% | 0.06% tt, 0.06% ss_cold, 0.14% ff_hot | D | met |
+| qmis_model_100us: model, worst of 20 seeds | at most 1% | none | | the model is not built yet |
+| idac_inl | at most 0.5 LSB | 0.29 LSB (ss_cold, seed 3) | C | met with three seeds a corner; the row's ten seeds were not run on the present IDAC |
+| droop_85c: held current over 307 us at 85 C, N_0 and P_0 | at most 1% | N_0 0.12%, P_0 0.0007% (tt); N_0 0.11% (ss_cold); N_0 0.13%, P_0 0.023% worst of ten seeds at ff_hot | E, D | met |
+| compliance: output current against 1 mA from 0.5 V to vddh - 0.7 V | at most 1% | cathodic 0.07 to 0.15%, anodic 1.17 to 1.61% | A | missed on the anodic side |
+| booster_pm: phase margin, lower of one cell and 32 cells at each end | at least 55 deg | 63.4 deg (N booster, elec at vddh - 0.7 V, one cell, ff_hot) | B | met |
+| idle_current | at most 120 uA at tt | 69.2 uA | A | met |
+| model_agrees | at most 0.3 points | none | | the model is not built yet |
+| seq_bench, seq_reset, flow_setup, flow_hold, flow_violations | | none | | not built yet |
+| overstress (the project's own): devices past their rating over the frame | 0 | 0 tt, 0 ss_cold, 2 ff_hot | A | missed at ff_hot |
+| settle (the project's own): held-current error when the sampling window closes | at most 100 ppm | 94 ppm tt, 435 ppm ss_cold (nominal); 260 to 410 ppm over the ff_hot seeds | E, D | missed at ss_cold and ff_hot |
+
+The pair bench also reports the charge mismatch of the same cell pair with plain mirrors in place of refresh (mirror_qmis_pct, no row): 14.6 to 19.6% over the seeds of run D, against at most 0.14% refreshed.
+
+![One frame at tt](doc/plots/channel_tt.png)
+
+The plot is the electrode's current and voltage over one frame of run A at tt: the 96 refresh slots, the settle slot, 20 us of cathodic current, the 2 us gap and 20 us of anodic current, then the discharge.
 
 ## Use
 
 Two commands set up and run the project, from its root:
 
 ```
-make demo     # the whole channel at typical: prints its figures, writes doc/plots/channel_tt.png
+make demo     # the whole channel at typical (about 30 minutes): prints its figures, writes doc/plots/channel_tt.png
 make test     # builds the sequencer and runs the project's tests (pytest)
 ```
 
@@ -78,7 +108,17 @@ The decks start from a supply ramp over 2 us, since the whole channel's operatin
 
 ## CPU time
 
-CPU_TABLE
+Single-thread times of one ngspice run at tt, as ngspice reported them (rusage) or as time(1) gave them, each taken with other runs sharing the 8 cores:
+
+| bench | one run at tt | runs in a sign-off |
+|---|---|---|
+| channel | 1580 s (33,000 timepoints) | 3 |
+| comp | 1590 s | 3 |
+| pair | 310 s (8,600 timepoints) | 36 (ten seeds a corner, nominal at each corner, and at 85 C) |
+| idac | about 110 s (32 operating points) | 30 |
+| stab | about 160 s (eight AC sweeps) | 3 |
+
+That is about 7 CPU-hours for a whole sign-off, at least 50 minutes on 8 cores, where the three channel runs set the shortest possible time. The whole CI run was not timed in this session. A 2-core machine would take well over the 100 minutes that the plan allows, and the channel's 65 ms a timepoint is the first thing to cut.
 
 ## Documents
 

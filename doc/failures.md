@@ -21,3 +21,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Dead channel from a wide subcircuit.** With the channel's top level written as one subcircuit of 182 ports, and the sequencer's bridges as one of 221, no block drew supply current and the reference pin charged to 16 V. ngspice mis-connected the ports: a wrapper around the bias block alone failed from 102 ports on, with any port names, and worked with 101. Both are now top-level netlist fragments that the decks include, so no subcircuit has more than 100 ports (the N array has exactly 100).
 - **Operating point of the whole channel.** gmin stepping and source stepping both failed, ngspice fell back to a transient start, and the biases settled at zero. The channel and pair decks now start from a supply ramp over 2 us, whose operating point with every supply at zero is trivial, and begin the frame after 6 us.
 - **Sequencer silent under ngspice.** With the co-simulation wrapper's ports 44 and 177 bits wide, every sequencer line stayed at 0 V. Icarus's d_cosim interface mis-ordered bits of ports wider than 32 bits and hung on some widths. The wrapper now splits both vectors into ports of 32 bits or less, which the bridge still sees as one input and one output vector. A test runs the sequencer through the bridges and checks lines against the frame.
+- **Channel bench past signoff's time-out.** At reltol 1e-4 one frame of the whole channel ran for more than the default 30 minutes. The XSPICE bridges force trtol to 1, and each timepoint of the 7,400-equation circuit costs about 65 ms. The channel decks now run at reltol 1e-3 (their rows are held to 1% and 5%), have a 2 us gap and a short tail, and carry a 100-minute allowance. A frame still takes about 26 minutes, which is open work.
+- **IDAC sourced current while disabled.** In the first pair runs every N cell held 5.5 uA more than T delivered. In N slots nout falls to the N gate voltage of about 0.7 V, below the IDAC's parked summing node, and the output cascode then conducted backwards into nout. A thick-oxide device at the output, gated by the enable at vddh level, now blocks both ways when the IDAC is off and acts as a second cascode when it is on.
+
+## Open
+
+- **Anodic compliance.** The anodic current is 1.2 to 1.6% off 1 mA somewhere in the sweep from 0.5 V to vddh - 0.7 V, against 1%. The cathodic side holds 0.15%. The cause is not traced yet.
+- **IDAC turn-on at ff_hot.** Two thin pfets in the IDAC see 2.041 V for a moment as the IDAC turns on, just past the 2.0 V rating and its 2% margin.
+- **Settling at the slow corner.** The held current is 274 to 435 ppm short of its settled value when the 500 ns sampling window closes at ss_cold.
