@@ -124,9 +124,8 @@ def channel_figures(waves, nodes=None, devices=None):
         "i_cat_ma": means[0] * 1e3, "i_ano_ma": means[1] * 1e3,
         "q_cat_nc": q_first * 1e9, "q_ano_nc": q_second * 1e9,
     }
-    idle = time > time[-1] - 3e-6
     supply = np.abs(waves["i(vdd)"]) + np.abs(waves["i(vddh)"])
-    found["idle_ua"] = float(np.mean(supply[idle])) * 1e6
+    found["idle_ua"] = charge(time, supply, time[-1] - 3e-6, time[-1]) / 3e-6 * 1e6
     findings = []
     if nodes is not None:
         voltages = {name[2:-1]: values for name, values in {**nodes, **waves}.items() if name.startswith("v(")}
