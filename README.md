@@ -26,7 +26,7 @@ Every figure below is from the schematic, since no block is drawn yet, and names
 
 - A: `signoff sim signoff/runquil.toml channel comp`, all three corners, nominal devices.
 - B: `signoff sim signoff/runquil.toml stab`, all three corners.
-- C: `signoff sim signoff/runquil.toml idac --samples 3`, three seeds at each corner.
+- C: `signoff sim signoff/runquil.toml idac --samples 10`, the row's ten seeds at each corner, on the transient IDAC bench.
 - D: the pair runs of `signoff run signoff/runquil.toml` in a clean clone, ten seeds at each corner. That run was stopped once its pair runs had finished, so it gave no verdict.
 - E: `signoff sim signoff/runquil.toml pair --corner tt --samples 0`, and the same at ss_cold, nominal devices at the corner's temperature and at 85 C.
 
@@ -38,7 +38,7 @@ Every figure below is from the schematic, since no block is drawn yet, and names
 | qmis_stretch | at most 0.1% at tt | 0.15% | A | missed (stretch, gates nothing) |
 | qmis_one_cell: charge mismatch at one cell, worst of ten seeds | at most 3% | 0.06% tt, 0.06% ss_cold, 0.14% ff_hot | D | met |
 | qmis_model_100us: model, worst of 20 seeds | at most 1% | none | | the model is not built yet |
-| idac_inl | at most 0.5 LSB | 0.29 LSB (ss_cold, seed 3) | C | met with three seeds a corner; the row's ten seeds were not run on the present IDAC |
+| idac_inl | at most 0.5 LSB | 0.29 LSB (ss_cold, seed 3); 0.28 tt, 0.27 ff_hot | C | met |
 | droop_85c: held current over 307 us at 85 C, N_0 and P_0 | at most 1% | N_0 0.12%, P_0 0.0007% (tt); N_0 0.11% (ss_cold); N_0 0.13%, P_0 0.023% worst of ten seeds at ff_hot | E, D | met |
 | compliance: output current against 1 mA from 0.5 V to vddh - 0.7 V | at most 1% | cathodic 0.07 to 0.15%, anodic 1.17 to 1.61% | A | missed on the anodic side |
 | booster_pm: phase margin, lower of one cell and 32 cells at each end | at least 55 deg | 63.4 deg (N booster, elec at vddh - 0.7 V, one cell, ff_hot) | B | met |
@@ -101,7 +101,7 @@ Every pin is captured when trig is taken, and trig is ignored until the frame en
 | channel | command (`python3 -m runquil.channel channel`) | the whole channel with rq_seq in d_cosim, one frame at 1 mA and 20 us phases into the electrode, and the overstress scan of every device over the frame |
 | comp | command (`python3 -m runquil.channel comp`) | the same frame with the electrode swept from 0.5 V to vddh - 0.7 V by a source in each phase |
 | pair | command (`python3 -m runquil.pair`) | IDAC to P_0, T and N_0 through the real output stage, one cell a side, full-frame timing at 100 us phases, with early and late reads of the held currents and a run of plain mirrors |
-| idac | deck benches/idac.sp | all 32 codes, one operating point each |
+| idac | deck benches/idac.sp | all 32 codes in one transient from power-up, one code a microsecond, the mean output current over the second half of each |
 | stab | deck benches/stab.sp | the loop broken at each booster's input, at both compliance ends, with one cell and with 32 cells |
 
 The decks start from a supply ramp over 2 us, since the whole channel's operating point does not converge from rest. Figures are computed by the package `runquil` (charge, mismatch, INL, phase margin, droop, settling and the overstress scan), whose tests are in `tests/`.
@@ -115,10 +115,10 @@ Single-thread times of one ngspice run at tt, as ngspice reported them (rusage) 
 | channel | 1580 s (33,000 timepoints) | 3 |
 | comp | 1590 s | 3 |
 | pair | 310 s (8,600 timepoints) | 36 (ten seeds a corner, nominal at each corner, and at 85 C) |
-| idac | about 110 s (32 operating points) | 30 |
+| idac | about 9 s (37 us); about 2 minutes at ff_hot | 30 |
 | stab | about 160 s (eight AC sweeps) | 3 |
 
-That is about 7 CPU-hours for a whole sign-off, at least 50 minutes on 8 cores, where the three channel runs set the shortest possible time. The whole CI run was not timed in this session. A 2-core machine would take well over the 100 minutes that the plan allows, and the channel's 65 ms a timepoint is the first thing to cut.
+That is about 6.5 CPU-hours for a whole sign-off, at least 50 minutes on 8 cores, where the three channel runs set the shortest possible time. The last CI run on record, which still had the IDAC bench of operating points, took 2972 s from clone to verdict. A 2-core machine would take well over the 100 minutes that the plan allows, and the channel's 65 ms a timepoint is the first thing to cut.
 
 ## Documents
 

@@ -12,9 +12,19 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **P memory device too close to saturation.** At W/L 30 the saturation voltage was 0.21 to 0.23 V against 0.30 V of drain room. It was changed to 120/2 um (W/L 60), 0.15 to 0.17 V.
 - **P sampling switch too slow with 2 pF on nout.** A 0.84/0.5 um switch settled to 104 ppm. It was widened to 1.68/0.5 um with a 0.84/0.5 um dummy, 25 ppm at 2 pF.
 
+## IDAC
+
+- **IDAC bench without an operating point.** The bench solved one operating point per code. With mismatch, 5 of the 30 runs of a sign-off gave no figure: at some code ngspice's gmin stepping, source stepping and transient fallback all failed, with the matrix singular at the summing junction sj. The bench now runs one transient from a supply ramp, steps the code once a microsecond and reads the mean output current over the second half of each step; the current settles to 10 ppm within 0.25 us of a code change at ff_hot. All 30 runs of the row (ten seeds at each corner) then gave a figure.
+- **IDAC bench slow at ff_hot.** In that transient the static logic nodes at 85 C (gon4, the NAND stacks, the level shifter's lsu) moved by a few mV from one timepoint to the next, Newton took about 30 iterations a timepoint, and 5 us cost 44 s against 9 s at tt. Raising abstol from 1 pA to 10 pA, 0.4 ppm of the smallest output, cut that to 9 s; a whole ff_hot run still takes about 2 minutes.
+
 ## Level shifter
 
 - **Output undershoot past the thick-oxide rating.** The first shifter drove its thick-oxide pull-downs straight from the 1.8 V input. Their gate-drain capacitance took the falling output 0.23 V below ground at tt and 0.32 V at ff_hot, which put 5.8 V across the pfets that the output drives when vddh is 5.5 V. The pull-downs are now thin-oxide devices under thick-oxide cascodes whose gates sit at vdd, so no gate edge reaches the output. The undershoot is 0.06 V at ff_hot.
+
+## Output stage
+
+- **Output current lost into the body.** With their bodies on the rails, the thick-oxide output cascodes sent up to 20% of their current into the body at 4 V across them, and that current bypassed the cells. Both cascodes now sit in isolated wells with the body on the source.
+- **Booster gain lost into the well.** At ss_cold the thick-oxide pfet cascodes of the N booster's mirror sent several percent of their current into the well above 2 V, which took the gain below 50 dB. The cascodes of both boosters' mirrors now sit in their own wells on their sources.
 
 ## Channel top level
 
