@@ -1,9 +1,9 @@
 rq_idac linearity, all 32 codes from rq_bias, in one transient from power-up
 
 * The codes are stepped in time rather than solved one operating point at a
-* time: with mismatch, about one seed in four left ngspice's operating point
-* without a solution (gmin and source stepping both failed), while a power-up
-* transient is what the silicon does and always has one.
+* time: with mismatch, 5 of the 30 runs of a sign-off found no operating point
+* at some code (gmin stepping, source stepping and the transient fallback all
+* failed). A transient from a supply ramp needs none, as in the channel decks.
 
 .param tstep = 1u
 .param tstart = 5u
@@ -50,6 +50,7 @@ rt4 t4_src t4 1.2k
 xdac iout on en t0 t1 t2 t3 t4 ib_dac vdd vddh 0 rq_idac
 
 .control
+* the same tstep and tstart as the .param lines above
 let tstep = 1u
 let tstart = 5u
 tran 50n 37u uic
