@@ -115,10 +115,10 @@ Single-thread times of one ngspice run at tt, as ngspice reported them (rusage) 
 | channel | 1580 s (33,000 timepoints) | 3 |
 | comp | 1590 s | 3 |
 | pair | 310 s (8,600 timepoints) | 36 (ten seeds a corner, nominal at each corner, and at 85 C) |
-| idac | about 9 s (37 us); about 2 minutes at ff_hot | 30 |
+| idac | 9 to 11 s (37 us); 108 to 169 s at ff_hot | 30 |
 | stab | about 160 s (eight AC sweeps) | 3 |
 
-That is about 6.5 CPU-hours for a whole sign-off, at least 50 minutes on 8 cores, where the three channel runs set the shortest possible time. The last CI run on record, which still had the IDAC bench of operating points, took 2972 s from clone to verdict. A 2-core machine would take well over the 100 minutes that the plan allows, and the channel's 65 ms a timepoint is the first thing to cut.
+`.ci/run` on a clean clone of commit efbea31 took 2388 s from clone to verdict on this 8-core machine, with 234 CPU-minutes of user time, and ended SIGNOFF OPEN; the three channel runs, about 26 minutes each, set the shortest possible time. On 2 cores the same work would take about two hours, over the 100 minutes that the plan allows, and the channel's 65 ms a timepoint is the first thing to cut.
 
 ## Documents
 
