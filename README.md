@@ -29,6 +29,7 @@ Every figure below is from the schematic, since no block is drawn yet, and names
 - C: `signoff sim signoff/runquil.toml idac --samples 10`, the row's ten seeds at each corner, on the transient IDAC bench.
 - D: the pair runs of `signoff run signoff/runquil.toml` in a clean clone, ten seeds at each corner. That run was stopped once its pair runs had finished, so it gave no verdict.
 - E: `signoff sim signoff/runquil.toml pair --corner tt --samples 0`, and the same at ss_cold, nominal devices at the corner's temperature and at 85 C.
+- F: `.ci/run` on a clean clone of commit d828571, which runs `signoff run signoff/runquil.toml`; the settle row's nominal figures.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
@@ -46,7 +47,7 @@ Every figure below is from the schematic, since no block is drawn yet, and names
 | model_agrees | at most 0.3 points | none | | the model is not built yet |
 | seq_bench, seq_reset, flow_setup, flow_hold, flow_violations | | none | | not built yet |
 | overstress (the project's own): devices past their rating over the frame | 0 | 0 tt, 0 ss_cold, 2 ff_hot | A | missed at ff_hot |
-| settle (the project's own): held-current error when the sampling window closes | at most 100 ppm | 94 ppm tt, 435 ppm ss_cold (nominal); 260 to 410 ppm over the ff_hot seeds | E, D | missed at ss_cold and ff_hot |
+| settle (the project's own): held-current error when the sampling window closes | at most 100 ppm | 46 and 67 ppm tt, 463 and 481 ppm ss_cold, 33 and 59 ppm ff_hot (nominal); 260 to 410 ppm over the ff_hot seeds | F, D | missed at ss_cold, and at ff_hot with mismatch |
 
 The pair bench also reports the charge mismatch of the same cell pair with plain mirrors in place of refresh (mirror_qmis_pct, no row): 14.6 to 19.6% over the seeds of run D, against at most 0.14% refreshed.
 

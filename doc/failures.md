@@ -38,4 +38,4 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **Anodic compliance.** The anodic current is 1.2 to 1.6% off 1 mA somewhere in the sweep from 0.5 V to vddh - 0.7 V, against 1%. The cathodic side holds 0.15%. The cause is not traced yet.
 - **IDAC turn-on at ff_hot.** Two thin pfets in the IDAC see 2.041 V for a moment as the IDAC turns on, just past the 2.0 V rating and its 2% margin.
-- **Settling at the slow corner.** The held current is 274 to 435 ppm short of its settled value when the 500 ns sampling window closes at ss_cold.
+- **Settling at the slow corner.** The held current is 463 to 481 ppm short of its settled value when the 500 ns sampling window closes at ss_cold (nominal devices, run F of the README), and 260 to 410 ppm over the ff_hot seeds.
