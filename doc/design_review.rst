@@ -29,7 +29,7 @@ covers it, and the figure that run gives now. Every figure is from the schematic
      - N memory device 28/4 um (W/L 7) and P memory device of W/L 30, both at
        0.2 V of overdrive; the N sampling switch is a transmission gate.
      - function row at ss_cold (channel), pair.settle_ppm at every corner
-     - N cells refresh at ss_cold (one-cell mismatch 0.018%, pair bench, nominal). Settling at the 500 ns window misses: 274 ppm for P_0 and 435 ppm for N_0 at ss_cold against 100 (listed open). The switch-overdrive rule is not met as stated (the N half has about 0 V of overdrive at ss_cold with body effect) and the switches were widened instead. The whole channel refreshes and delivers at ss_cold: amplitude error 0.35%.
+     - N cells refresh at ss_cold (one-cell mismatch 0.018%, pair bench, nominal). Settling at the 500 ns window misses: 481 ppm for P_0 and 463 ppm for N_0 at ss_cold against 100 (run F, listed open). The switch-overdrive rule is not met as stated (the N half has about 0 V of overdrive at ss_cold with body effect) and the switches were widened instead. The whole channel refreshes and delivers at ss_cold: amplitude error 0.35%.
    * - 2
      - Hold of an N cell at ff_hot: with sbus_n at 0 V every off N sampling
        switch leaks 30 pA to 0.7 nA, against 6.5 pA.
@@ -80,7 +80,7 @@ covers it, and the figure that run gives now. Every figure is from the schematic
      - Sequencer lines enter through bridges with set edges and a driver's
        resistance; the channel is timed when it first lands.
      - CPU times in the README
-     - channel 1580 s and pair 310 s a run at tt; about 7 CPU-hours for a whole sign-off, over the 2-core goal (see the README)
+     - channel 1580 s and pair 310 s a run at tt; a whole sign-off took 234 CPU-minutes of user time in a clean-clone CI run, about two hours on 2 cores, over the 100-minute goal (see the README)
    * - 8
      - A half-size dummy of a 0.42 um switch is 0.21 um wide, below the
        smallest model bin.
