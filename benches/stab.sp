@@ -39,13 +39,22 @@ rn_on n_on_s n_on 1.2k
 vp_on p_on_s 0 0
 rp_on p_on_s p_on 1.2k
 
-* arrays: cell 0 always, cells 1 to 31 in the 32-cell cases, T off
+* arrays: cell 0 always, cells 1 to 31 selected in the 32-cell cases, T off.
+* The idle cells' sampling switches stay closed in every case, so that their hold
+* gates sit at the reference gate as after a refresh: left floating, the P gates
+* made the one-cell case at the high end take minutes of gmin stepping.
+vhold_n hold_n_s 0 {vdd}
+rhold_n hold_n_s hold_n 1.2k
+vgnd_n gnd_n_s 0 0
+rgnd_n gnd_n_s gnd_n 1.2k
+vhold_p hold_p_s 0 {vdd}
+rhold_p hold_p_s hold_p 1.2k
 xnarr xn sbus_n on_n0 on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n
-+ on_n0 on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n on_n
-+ off_n0 off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n off_n
++ on_n0 hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n
++ off_n0 gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n gnd_n
 + vdd vss rq_narray
 xparr xp sbus_p on_p0 on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p vss
-+ on_p0 on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p on_p vss
++ on_p0 hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p hold_p vss
 + vdd vddh vss rq_parray
 
 * p gates from a bench replica of the memory device at 31.25 uA

@@ -26,8 +26,11 @@ COMPLIANCE_HEADROOM = 0.7
 # ngspice's default gmin of 1e-12 S leaks about 1 pA from each hold node, which reads
 # as 0.1% of droop over the frame; rshunt keeps the operating point defined without it.
 # The large maximum step lets the holds and phases, where nothing switches, pass in a
-# few steps.
-OPTIONS = ".option gmin=1e-15 rshunt=1e15"
+# few steps. The relative tolerance is the whole-channel decks' 1e-3, not the
+# configuration's 1e-4: against a run at 1e-5 it moved the held currents by at most
+# 0.035%, qmis_pct by 0.026 points and droop_pct by 0.016 points (ff_hot at 85 C, the
+# worst of tt, tt with mismatch and ff_hot), and it halves the Newton iterations.
+OPTIONS = ".option reltol=1e-3 gmin=1e-15 rshunt=1e15"
 MAX_STEP = 5e-6
 MEASURED = ["i(vmid)", "i(vielec)", "i(vidac)", "v(nout)", "v(elec)"]
 
@@ -53,9 +56,14 @@ def path(side):
     return ("n_on", "sel_n0") if side == "n" else ("p_on", "sel_p0")
 
 
-def read(side, mark, idac=True):
+def read(side, mark, idac=False):
     on = ("idac_on",) if idac else ()
     return [slot(*path(side), "dump_en", *on), slot(*path(side), "dump_en", *on, mark=mark)]
+
+
+def dump(side, count):
+    """The path left on the dump after its read, on the same lines, so that nothing switches."""
+    return [slot(*path(side), "dump_en")] * count
 
 
 def compliance(side, mark):
@@ -67,34 +75,34 @@ LONG_WINDOW = dict(length=LONG, sample_length=LONG - 0.5e-6)
 
 
 def schedule():
+    """Every change of the lines costs 100 to 250 timepoints, so each path stays on the dump
+    from its read to its next use, and the early reads run with the IDAC off, as the late
+    ones do, so that the two reads of a hold differ only by the hold."""
     idle = slot()
-    waiting = slot("idac_on")
     slots = [idle] * int(round(deck.POWER_UP_S / 1e-6))
 
     # plain mirrors: P_0 copies T's gate, N_0 copies N_1's
     slots += [p_refresh(32, also=("smp_p0",), **LONG_WINDOW), n_refresh(1, also=("smp_n0",), **LONG_WINDOW)]
     slots += read("n", "n_mirror") + read("p", "p_mirror")
 
-    # the frame, one cell a side
-    slots += [p_refresh(0, mark="p_sample")] + read("p", "p_early") + [waiting] * 29
-    slots += [p_refresh(32, mark="t_sample"), n_refresh(0, mark="n_sample")] + read("n", "n_early") + [waiting] * 60
-    slots += [slot("n_on", "sel_n0", "dump_en")]
+    # the frame, one cell a side: P_0 first, then T and N_0 30 us later, as in a frame
+    slots += [p_refresh(0, mark="p_sample")] + read("p", "p_early") + dump("p", 29)
+    slots += [p_refresh(32, mark="t_sample"), n_refresh(0, mark="n_sample")] + read("n", "n_early") + dump("n", 61)
     slots += [slot("n_on", "sel_n0", "out_en", mark="cat" if k == 0 else "") for k in range(PHASE_SLOTS)]
-    slots += [slot("n_on", "sel_n0", "dump_en", mark="gap")] + [slot("dump_en")] * (GAP_SLOTS - 2)
-    slots += [slot("p_on", "sel_p0", "dump_en")]
+    # the gap: P_0 on the dump as N_0 leaves the electrode; charge is split at its middle
+    slots += [slot("p_on", "sel_p0", "dump_en", mark="gap")] + dump("p", GAP_SLOTS - 1)
     slots += [slot("p_on", "sel_p0", "out_en", mark="ano" if k == 0 else "") for k in range(PHASE_SLOTS)]
-    slots += [slot("p_on", "sel_p0", "dump_en", mark="tail")] + read("p", "p_late", idac=False)
+    slots += [slot("p_on", "sel_p0", "dump_en", mark="tail")] + read("p", "p_late")
     slots += compliance("p", "p_comp")
 
     # N_0 late read, HOLD_S after its switch opened. P_0 stays on the dump until then and
-    # the run ends with the N compliance read, because each change of the lines costs
-    # about 150 timepoints and nothing after these reads is measured.
+    # the run ends with the N compliance read, since nothing after these reads is measured.
     starts = times(slots)[0]
     found = {one.mark: start for start, one in zip(starts, slots) if one.mark}
     n_open = found["n_sample"] + 0.5e-6
     wait = int(round((n_open + HOLD_S - 1e-6 - times(slots)[1]) / 1e-6))
-    slots += [slot(*path("p"), "dump_en")] * max(wait, 1)
-    return slots + read("n", "n_late", idac=False) + compliance("n", "n_comp")
+    slots += dump("p", max(wait, 1))
+    return slots + read("n", "n_late") + compliance("n", "n_comp")
 
 
 def settle_schedule():
@@ -104,8 +112,8 @@ def settle_schedule():
     parked = slot("dump_en")
     slots = [slot()] * int(round(deck.POWER_UP_S / 1e-6))
     for window, suffix in ((LONG_WINDOW, "long"), ({}, "short")):
-        slots += [parked, p_refresh(0, **window)] + read("p", f"p_{suffix}")
-        slots += [p_refresh(32, **window), n_refresh(0, **window)] + read("n", f"n_{suffix}")
+        slots += [parked, p_refresh(0, **window)] + read("p", f"p_{suffix}", idac=True)
+        slots += [p_refresh(32, **window), n_refresh(0, **window)] + read("n", f"n_{suffix}", idac=True)
     return slots + [parked]
 
 

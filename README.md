@@ -199,10 +199,10 @@ Every pin is captured when trig is taken, and trig is ignored until the frame en
 | channel | command (`python3 -m runquil.channel channel`) | the whole channel with rq_seq in d_cosim, one frame at 1 mA and 20 us phases into the electrode, and the overstress scan of every device over the frame |
 | comp | command (`python3 -m runquil.channel comp`) | two frames back to back, cathodic first and then anodic first, with the electrode swept from 0.5 V to vddh - 0.7 V by a source in each phase, and the overstress scan over both frames and the idle slots between them |
 | startup | command (`python3 -m runquil.startup`) | the whole channel powered up with vddh first and with vdd first, reset held: the charge through the electrode before reset is released, and the overstress scan |
-| pair | command (`python3 -m runquil.pair`) | the calibrate-and-hold run of one cell pair: IDAC to P_0, T and N_0 through the real output stage, 100 us phases, early and late reads of the held currents, plain mirrors, and a read of each cell near its end of compliance; it also prints the currents that a model extracts from |
+| pair | command (`python3 -m runquil.pair`) | the calibrate-and-hold run of one cell pair: IDAC to P_0, T and N_0 through the real output stage, 100 us phases, early and late reads of the held currents (both with the IDAC off, each path left on the dump between its read and its next use), plain mirrors, and a read of each cell near its end of compliance; it also prints the currents that a model extracts from |
 | settle | command (`python3 -m runquil.pair settle`) | P_0 and N_0 sampled in the frame's 500 ns window and in a window seven times longer, at chgtol 1e-16 |
 | idac | deck benches/idac.sp | all 32 codes in one transient, one code a microsecond, the mean output current over the second half of each |
-| stab | deck benches/stab.sp | the loop broken at each booster's input, at both compliance ends, with one cell and with 32 cells |
+| stab | deck benches/stab.sp | the loop broken at each booster's input, at both compliance ends, with one cell and with 32 cells; the idle cells keep their sampling switches closed, so their hold gates sit at the reference gate as after a refresh |
 | narray | deck benches/narray.sp | the extracted N array alone: droop of cells 0, 16 and 31 over 307 us at 85 C |
 | ls, bias, ncell, pcell, outstage, idac_on | decks, no row | block benches used while designing and at the crossed corners |
 
