@@ -133,7 +133,7 @@ Wire resistance moves the held N current by 13 ppm at most. The larger shift at 
 
 ## Crossed corners
 
-`make crossings` (run B) ran each block's shortest bench once at six corners that the specification's ranges allow, on the schematic with the extracted N array, nominal devices: slow and cold at the high supplies (ss_cold_hv: ss, 0 C, 1.98 V, 5.5 V), slow and hot at the low supplies (ss_hot: ss, 85 C, 1.62 V, 4.5 V), fast and hot at the low supplies (ff_hot_lv: ff, 85 C, 1.62 V, 4.5 V), fast and cold at the high supplies (ff_cold: ff, 0 C, 1.98 V, 5.5 V), and passives against transistors (ff_hot_rc_high: ff, 85 C, high supplies, resistors and capacitors high; ss_cold_rc_low: ss, 0 C, low supplies, low). The run was on commit c4bc524, with the cell and output-stage benches run again on a8c5a9b after their probes were mended (the first run stopped in both at every corner, at an initial condition on a hold node that rq_pcore had moved, and at a device name that the extracted array renumbers). The circuits are the same in both commits and in run A. Since then the sequencer's lines follow its clock by 0.5 ns rather than 1 ns, which the start-up bench, holding reset, does not see.
+`make crossings` (run B) ran each block's shortest bench once at six corners that the specification's ranges allow, on the schematic with the extracted N array, nominal devices: slow and cold at the high supplies (ss_cold_hv: ss, 0 C, 1.98 V, 5.5 V), slow and hot at the low supplies (ss_hot: ss, 85 C, 1.62 V, 4.5 V), fast and hot at the low supplies (ff_hot_lv: ff, 85 C, 1.62 V, 4.5 V), fast and cold at the high supplies (ff_cold: ff, 0 C, 1.98 V, 5.5 V), and passives against transistors (ff_hot_rc_high: ff, 85 C, high supplies, resistors and capacitors high; ss_cold_rc_low: ss, 0 C, low supplies, low). The run was on commit c4bc524, with the cell and output-stage benches run again on a8c5a9b after their probes were mended (the first run stopped in both at every corner, at an initial condition on a hold node that rq_pcore had moved, and at a device name that the extracted array renumbers). The circuits are the same in both commits and in run A. Since then the sequencer's lines follow its clock by 0.5 ns rather than 1 ns, which the start-up bench, holding reset, does not see. The stab and pair benches were run again at every crossing on commit 43bc616 (run B2), after the stab deck's idle hold gates were given their held level and the pair deck was shortened; their two rows below come from run B2. Temperature is set to 85 C in the pair bench's runs, so ff_cold and ss_hot there repeat the sign-off's ff_hot and ss_cold at 85 C.
 
 | bench, figure | ss_cold_hv | ss_hot | ff_hot_lv | ff_cold | ff_hot_rc_high | ss_cold_rc_low |
 |---|---|---|---|---|---|---|
@@ -143,8 +143,8 @@ Wire resistance moves the held N current by 13 ppm at most. The larger shift at 
 | pcell: held error (%), settling (ppm) | -0.200, 0.88 | -0.114, 3.3 | -0.152, 5.5 | -0.254, 0.41 | -0.226, 1.2 | -0.117, 0.05 |
 | outstage: worst ierr_pct, one cell and 32 cells at both ends (%) | 0.015 | 0.019 | 0.014 | 0.015 | 0.018 | 0.012 |
 | idac: INL, nominal devices (LSB) | 0.0010 | 0.0012 | 0.0018 | 0.0014 | 0.0017 | 0.0011 |
-| stab: lowest phase margin (deg) | 62.6 | 62.3 | 57.8 | 57.5 | 63.1 | 57.0 |
-| pair at 85 C: qmis_pct, worst droop (%) | 0.104, 0.206 | 0.091, 0.207 | 0.115, 0.242 | 0.144, 0.239 | 0.123, 0.205 | 0.095, 0.242 |
+| stab: lowest phase margin (deg), run B2 | 62.0 | 61.8 | 56.9 | 56.6 | 62.4 | 56.5 |
+| pair at 85 C: qmis_pct, worst droop (%), run B2 | 0.116, 0.203 | 0.051, 0.203 | 0.117, 0.245 | 0.160, 0.228 | 0.138, 0.202 | 0.104, 0.240 |
 | narray at 85 C: droop (%) | 0.207 | 0.208 | 0.246 | 0.242 | 0.207 | 0.244 |
 | startup: charge (pC), worse order | 0.81 | 0.72 | 0.66 | 0.80 | 0.80 | 0.67 |
 | startup: overstressed devices, vddh first and vdd first | 276, 17 | 0, 0 | 0, 0 | 273, 17 | 236, 14 | 0, 0 |
