@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from . import deck, netlist, overstress, raw
+from . import deck, gen, netlist, overstress, raw
 from .measure import MeasureError, amplitude_error_pct, charge, mismatch_pct
 
 CELLS = 32
@@ -74,7 +74,8 @@ def pin_sources(vdd, starts):
     return lines
 
 
-def sequencer(folder, vdd, starts):
+def sequencer(folder, vdd, starts, stop_us):
+    """rq_seq in d_cosim with its bridges, its clock until stop_us, reset, trig and pins."""
     vvp = deck.ROOT / "build" / "rtl" / "rq_seq.vvp"
     if not vvp.exists():
         raise MeasureError(f"{vvp} is missing: run make rtl")
@@ -84,13 +85,11 @@ def sequencer(folder, vdd, starts):
     link.symlink_to(vvp)
     bridge = (deck.ROOT / "sim" / "rq_seq_bridge.spice").read_text().replace("$ROOT/build/rtl/rq_seq.vvp", "./rq_seq.vvp")
     (folder / "rq_seq_bridge.spice").write_text(bridge)
+    gen.write_clock(folder, stop_us * 1e-6)
     pulses = " ".join(f"{start - 0.3}u 0 {start - 0.298}u {{vdd}} {start + 0.7}u {{vdd}} {start + 0.702}u 0" for start in starts)
     return [
         ".include rq_seq_bridge.spice",
-        "* clock, reset and trig through a driver; each trig is taken at the clock edge at its frame's start",
-        "vclk s_clk 0 pulse(0 {vdd} 0 2n 2n 498n 1u)",
-        f"rclk s_clk clk {DRIVE_OHMS}",
-        "cclk clk 0 5f",
+        "* reset and trig through a driver; each trig is taken at the clock edge at its frame's start",
         f"vrst s_rst_n 0 pwl(0 0 {starts[0] - 1.8}u 0 {starts[0] - 1.798}u {{vdd}})",
         f"rrst s_rst_n rst_n {DRIVE_OHMS}",
         f"vtrig s_trig 0 pwl(0 0 {pulses})",
@@ -118,7 +117,7 @@ def build(env, mode):
     stop = slots_us(starts[-1])["end"] + IDLE_US
     lines = deck.head(f"* whole channel, {CELLS} cells, {PHASE_US} us phases, {mode}", env["header"], env["cells"], env["vddh"])
     lines.insert(2, OPTIONS)
-    lines += ["", *sequencer(env["folder"], env["vdd"], starts), ""]
+    lines += ["", *sequencer(env["folder"], env["vdd"], starts, stop), ""]
     lines += deck.electrode() if mode == "channel" else sweep(env["vddh"], starts)
     probes = ["elec", "out_en", "vdd"]
     writes = ["write main.raw i(vielec) i(vdd) i(vddh) " + " ".join(f"v({node})" for node in probes)]

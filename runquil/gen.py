@@ -26,8 +26,16 @@ ANALOG = [name for name in LINES if name != "busy"]
 DRIVE_OHMS = "1.2k"
 EDGE = "2n"
 
-# sequencer output delay in d_cosim, added to the clock pin's own bridge delay
+# sequencer output delay in d_cosim
 CLOCK_TO_LINE = "0.5e-9"
+# The clock is a digital source read from this file in the run's folder. An analog clock
+# source puts a breakpoint on each of its corners, and each cost about 20 timepoints
+# where no line moves (the phases, the gap and the idle slots). Its edges fall 1.5 ns
+# into each half period, where the analog clock's 2 ns edge was detected, so each line
+# edge still starts 2 ns after the period starts.
+CLOCK_FILE = "rq_seq_clock.txt"
+CLOCK_PERIOD_S = 1e-6
+CLOCK_EDGE_S = 1.5e-9
 
 
 def wrap(words, indent="+ ", width=100):
@@ -47,12 +55,15 @@ def bridge():
         "* from rq_seq_cosim's port order. A top-level fragment, since ngspice mis-connects a",
         "* subcircuit of more than about 100 ports.",
         "",
-        "* pins in, threshold at half the core supply",
-        wrap(["aadc", "[", *PINS, "]", "[", *(f"d_{name}" for name in PINS), "]", "rq_seq_adc"]),
+        "* the clock, a digital source; the bench writes its edges into the run's folder",
+        f'aclk [ d_clk ] rq_seq_clock',
+        f'.model rq_seq_clock d_source input_file="{CLOCK_FILE}"',
+        "",
+        "* the other pins in, threshold at half the core supply",
+        wrap(["aadc", "[", *PINS[1:], "]", "[", *(f"d_{name}" for name in PINS[1:]), "]", "rq_seq_adc"]),
         ".model rq_seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p",
         "",
-        "* the sequencer itself; its outputs follow the clock pin's bridge by 0.5 ns, so a clock",
-        "* edge detected at 1.4 ns puts each line edge on the clock source's breakpoint at 2 ns",
+        "* the sequencer itself; its outputs follow each clock edge by 0.5 ns",
         wrap(["aseq", "[", *(f"d_{name}" for name in PINS), "]", "[", *(f"d_{name}" for name in LINES), "]", "rq_seq_vl"]),
         f'.model rq_seq_vl d_cosim simulation="ivlng" delay={CLOCK_TO_LINE} sim_args=["$ROOT/build/rtl/rq_seq.vvp"]',
         "",
@@ -99,6 +110,20 @@ def channel():
         "",
     ]
     return "\n".join(body)
+
+
+def clock_text(stop_s):
+    """d_source lines of the sequencer's clock, low at t = 0, an edge 1.5 ns into each half
+    period, until one period past stop_s."""
+    half = CLOCK_PERIOD_S / 2
+    count = int(round(stop_s / half)) + 3
+    rows = ["* the sequencer's clock, written by runquil.gen.clock_text: time, state", "0 0s"]
+    rows += [f"{k * half + CLOCK_EDGE_S:.12g} {'1s' if k % 2 == 0 else '0s'}" for k in range(count)]
+    return "\n".join(rows) + "\n"
+
+
+def write_clock(folder, stop_s):
+    (Path(folder) / CLOCK_FILE).write_text(clock_text(stop_s))
 
 
 def pin_names():

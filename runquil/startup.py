@@ -51,7 +51,7 @@ def supplies(order):
 def sequencer(folder, vdd):
     """The channel deck's sequencer lines, with reset held until RELEASE_US and no trig."""
     never = [STOP_US + 10]
-    lines = [line for line in channel.sequencer(folder, vdd, never) if not line.startswith(("vrst", "vtrig"))]
+    lines = [line for line in channel.sequencer(folder, vdd, never, STOP_US) if not line.startswith(("vrst", "vtrig"))]
     lines += [f"vrst s_rst_n 0 pwl(0 0 {RELEASE_US}u 0 {RELEASE_US + 0.002}u {{vdd}})", "vtrig s_trig 0 0"]
     bridge = folder / "rq_seq_bridge.spice"
     text = bridge.read_text()

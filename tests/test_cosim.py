@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from runquil.gen import PINS
+from runquil.gen import PINS, clock_text, write_clock
 
 ROOT = Path(__file__).resolve().parent.parent
 VVP = ROOT / "build" / "rtl" / "rq_seq.vvp"
@@ -18,7 +18,7 @@ EXPECTED = [
 ]
 
 
-SOURCES = ["vclk clk 0 pulse(0 1.8 0 2n 2n 498n 1u)", "vrst rst_n 0 pwl(0 0 4.2u 0 4.202u 1.8)",
+SOURCES = ["vrst rst_n 0 pwl(0 0 4.2u 0 4.202u 1.8)",
            "vtrig trig 0 pwl(0 0 5.7u 0 5.702u 1.8 6.7u 1.8 6.702u 0)"]
 
 
@@ -29,6 +29,7 @@ def run_bridge(tmp_path, title, lines):
     (tmp_path / "rq_seq.vvp").symlink_to(VVP)
     bridge = (ROOT / "sim" / "rq_seq_bridge.spice").read_text().replace("$ROOT/build/rtl/rq_seq.vvp", "./rq_seq.vvp")
     (tmp_path / "bridge.spice").write_text(bridge)
+    write_clock(tmp_path, 50e-6)
     deck = [title, ".param vdd=1.8", ".include bridge.spice", *SOURCES, *lines, ".end"]
     (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
@@ -72,3 +73,14 @@ def test_line_edges_start_where_the_clock_edge_ends(tmp_path):
     # each 2 ns line edge starts at 2 ns past its clock edge, so it crosses mid-rail at 3 ns
     assert printed["rise"] == pytest.approx(6.003e-6, abs=0.2e-9)
     assert printed["fall"] == pytest.approx(6.503e-6, abs=0.2e-9)
+
+
+def test_clock_edges_fall_where_the_lines_expect_them():
+    rows = [line.split() for line in clock_text(2e-6).split("\n") if line and not line.startswith("*")]
+    times = [float(row[0]) for row in rows]
+    states = [row[1] for row in rows]
+    assert times[:4] == pytest.approx([0, 1.5e-9, 0.5015e-6, 1.0015e-6], abs=1e-15)
+    assert states[:4] == ["0s", "1s", "0s", "1s"]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    # the clock runs a period past the stop, so a run never outlasts it
+    assert times[-1] > 3e-6
