@@ -15,8 +15,8 @@ not reviewed again.
 
 Each row gives the failing case, its severity, the fix, the test or run that
 covers it, and the figure that run gives now. Unless a row says otherwise, the
-present figures come from run A, a clean-clone `.ci/run` of commit db85cb2 (the README names it), on the schematic
-with the capacitance-only extraction of the drawn N array.
+present figures come from run E, a clean-clone `.ci/run` of commit 03a48bf (the README names it), on the schematic
+with the capacitance-only extraction of the drawn N array. What was read only in run A, of commit db85cb2, says so.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ with the capacitance-only extraction of the drawn N array.
        sampling switch is a transmission gate of 2/0.15 um halves, the P switch
        1.68/0.5 um.
      - function row at ss_cold (channel), settle row at every corner
-     - N cells refresh at ss_cold (function 0.23%). Settling of P_0 and N_0 when the 500 ns window closes: 20 and 32 ppm at tt, 19 and 27 ppm at ss_cold, 9 and 57 ppm at ff_hot, against 100; the 481 and 463 ppm first reported at ss_cold were the simulator's charge tolerance and the gp clamp's slow release (doc/failures.md).
+     - N cells refresh at ss_cold (function 0.26%). Settling of P_0 and N_0 when the 500 ns window closes: 20 and 32 ppm at tt, 19 and 27 ppm at ss_cold, 9 and 57 ppm at ff_hot, against 100; the 481 and 463 ppm first reported at ss_cold were the simulator's charge tolerance and the gp clamp's slow release (doc/failures.md).
    * - 2
      - Hold of an N cell at ff_hot: with sbus_n at 0 V every off N sampling
        switch leaks 30 pA to 0.7 nA, against 6.5 pA.
@@ -45,7 +45,7 @@ with the capacitance-only extraction of the drawn N array.
      - sbus_n is parked at VGN_rep, the gate voltage of a diode-connected
        replica N cell, whenever iso_n is open.
      - droop_85c for N_0 and P_0, qmis rows at ff_hot
-     - droop_85c at most 0.224% tt, 0.207% ss_cold, 0.240% ff_hot (N_0, pair bench), and 0.242% on the drawn array alone at ff_hot; one-cell mismatch at most 0.18% over the ten seeds at ff_hot.
+     - droop_85c at most 0.224% tt, 0.203% ss_cold, 0.228% ff_hot (N_0, pair bench), and 0.242% on the drawn array alone at ff_hot; one-cell mismatch at most 0.20% over the ten seeds at ff_hot.
    * - 3
      - Change from a T slot to an N slot: nout holds T's gate voltage (up to
        4.4 V) and a switch with its gate at vddh would carry it onto sbus_n and
@@ -54,7 +54,7 @@ with the capacitance-only extraction of the drawn N array.
      - iso_n is a thick-oxide protection cascode with its gate at a fixed bias
        of about 2.3 V.
      - overstress row at every corner
-     - 0 at tt and ss_cold. 338 at ff_hot, none of them on sbus_n or in the N array: thick-oxide gates held on their 5.5 V rating at vddh = 5.5 V and pushed microvolts to 45 mV past it (open, five attempts in doc/failures.md).
+     - 0 at tt and ss_cold. 340 at ff_hot; in run A 338, none of them on sbus_n or in the N array: thick-oxide gates held on their 5.5 V rating at vddh = 5.5 V and pushed microvolts to 45 mV past it (open, five attempts in doc/failures.md).
    * - 4
      - Cathodic phase at 1 mA: a long xn strap and devices in triode drop the N
        current by 1 to 3%.
@@ -63,7 +63,7 @@ with the capacitance-only extraction of the drawn N array.
        from replicas), booster gain of 70 dB or more, xn on metal5 fed at the
        centre (0.92 ohm end to end).
      - compliance row, channel bench, make extract-rc
-     - compliance at most 0.216% tt, 0.251% ss_cold, 0.309% ff_hot over both phases and both orders; wire resistance of the drawn array moves the held N current by 13 ppm at most (run C of the README).
+     - compliance at most 0.234% tt, 0.233% ss_cold, 0.318% ff_hot over both phases and both orders; wire resistance of the drawn array moves the held N current by 13 ppm at most (run C of the README).
    * - 5
      - Start of each phase: a path switched on in the slot that nout joins elec
        gives each edge a different booster recovery.
@@ -71,7 +71,7 @@ with the capacitance-only extraction of the drawn N array.
      - A settle slot runs each path into the dump before its phase; the out
        transmission gate alone makes both edges; the gap is two slots or more.
      - qmis_channel_20us; the sequencer's own bench is pending
-     - qmis_channel_20us 0.085% tt, 0.080% ss_cold, 0.168% ff_hot on the extracted array; the stretch row is met at tt.
+     - qmis_channel_20us 0.093% tt, 0.129% ss_cold, 0.239% ff_hot on the extracted array; the stretch row is met at tt.
    * - 6
      - The droop row as first planned never saw P_0's held current right after
        its refresh.
@@ -79,7 +79,7 @@ with the capacitance-only extraction of the drawn N array.
      - Droop compares the held current read straight after refresh with the
        same refresh read at the end of the hold interval, for N_0 and P_0.
      - droop_85c
-     - N_0 droops 0.224% at tt, 0.207% at ss_cold and 0.240% at ff_hot over the interval at 85 C, P_0 at most 0.011%.
+     - N_0 droops 0.224% at tt, 0.203% at ss_cold and 0.228% at ff_hot over the interval at 85 C, P_0 at most 0.009%.
    * - 7
      - CPU time: 200 to 230 CPU-minutes with a kit buffer on every sequencer
        line breaks the 2-core limit.
@@ -121,7 +121,7 @@ with the capacitance-only extraction of the drawn N array.
      - stab.pm_deg at each compliance end is the lower of the margins with one
        cell and with 32 cells.
      - booster_pm
-     - lowest margin 60.0 deg tt, 62.6 deg ss_cold, 57.7 deg ff_hot (N booster, one cell, elec at vddh - 0.7 V, with the extracted array)
+     - lowest margin 59.3 deg tt, 62.2 deg ss_cold, 56.8 deg ff_hot (N booster, one cell, elec at vddh - 0.7 V, with the extracted array and the idle cells' hold gates at their held level; 60.0, 62.6 and 57.7 deg in run A with those gates floating)
    * - 9
      - Compliance sweep at tt: the anodic current is 0.9844 mA, flat over the
        sweep, against 0.9977 mA in the channel bench; the idle xp follows nout
@@ -136,7 +136,7 @@ with the capacitance-only extraction of the drawn N array.
        and comp sweeps two frames back to back, cathodic first and then anodic
        first.
      - compliance row, comp at every corner
-     - comp at tt: 0.204 to 0.216% in all four sweeps (anodic 0.216 and 0.206%, against 1.56% before); at most 0.251% at ss_cold and 0.309% at ff_hot. In the comp run at tt that came with the repair (doc/failures.md, Output stage), xp stayed at 5.0005 V or below through both cathodic phases, and xn between 0.41 and 0.74 V through both anodic phases.
+     - comp at tt: 0.203 to 0.234% in all four sweeps (anodic 0.211 and 0.234%, against 1.56% before); at most 0.233% at ss_cold and 0.318% at ff_hot. In the comp run at tt that came with the repair (doc/failures.md, Output stage), xp stayed at 5.0005 V or below through both cathodic phases, and xn between 0.41 and 0.74 V through both anodic phases.
    * - 10
      - The anodic phase is 0.08 to 0.18% below the cathodic one in the channel
        bench at every corner (i_cat_ma and i_ano_ma 0.99898 and 0.99746 at tt,
@@ -147,7 +147,7 @@ with the capacitance-only extraction of the drawn N array.
        by 0.15 mV before the anodic phase. The whole-channel decks now run with
        gmin 1e-15 S and rshunt 1e15 ohm, as the pair bench does.
      - channel bench, i_cat_ma and i_ano_ma at every corner
-     - i_cat_ma and i_ano_ma 0.99745 and 0.99829 at tt, 0.99773 and 0.99855 at ss_cold, 0.99644 and 0.99810 at ff_hot; the anodic phase is now 0.08 to 0.17% above the cathodic one.
+     - i_cat_ma and i_ano_ma 0.99746 and 0.99839 at tt, 0.99740 and 0.99871 at ss_cold, 0.99647 and 0.99886 at ff_hot; the anodic phase is now 0.09 to 0.24% above the cathodic one (0.08 to 0.17% in run A, with the analog clock).
    * - 11
      - Power-up with vddh before vdd: a level shifter with no input may wake
        either way and close an out gate, a select or the discharge switch while
@@ -159,7 +159,7 @@ with the capacitance-only extraction of the drawn N array.
        powers the channel up in both orders.
      - startup_charge (at most 2 pC, the project's limit) and
        startup_overstress at every corner
-     - startup_charge at most 0.74 pC tt, 0.67 pC ss_cold, 0.85 pC ff_hot, the electrode wiring as vmid ramps. startup_overstress 0 at tt and ss_cold and 237 at ff_hot (open, same cause as finding 12). Open: in the ls bench with eight seeds and a 200 us vddh ramp, two seeds at tt still wake with out high.
+     - startup_charge at most 0.74 pC tt, 0.67 pC ss_cold, 0.81 pC ff_hot, the electrode wiring as vmid ramps. startup_overstress 0 at tt and ss_cold and 344 at ff_hot (237 in run A; open, same cause as finding 12). Open: in the ls bench with eight seeds and a 200 us vddh ramp, two seeds at tt still wake with out high.
    * - 12
      - End of a cathodic-first frame at ff_hot: the dump lets go of nout in the
        edge that turns the anodic path off, and nout and xp float to 5.60 and
@@ -170,7 +170,7 @@ with the capacitance-only extraction of the drawn N array.
        now applies only to excursions shorter than 10 ns, and comp runs its two
        frames back to back and prints its own count.
      - overstress and comp_overstress at every corner
-     - overstress 0, 0 and 338 and comp_overstress 0, 0 and 335 at tt, ss_cold and ff_hot. No device now sits past its rating through the idle time: the longest counted excursion in the channel bench at ff_hot lasts 0.5 us (iso_p's switch, gate to body), against the whole idle time before. The count at ff_hot stays open (five attempts in doc/failures.md).
+     - overstress 0, 0 and 340 and comp_overstress 0, 0 and 338 at tt, ss_cold and ff_hot. No device now sits past its rating through the idle time: in run A the longest counted excursion in the channel bench at ff_hot lasted 0.5 us (iso_p's switch, gate to body), against the whole idle time before. The count at ff_hot stays open (five attempts in doc/failures.md).
    * - 13
      - Reset in a 1 mA, 255 us cathodic phase leaves up to 255 nC on the
        electrode, and a discharge of at most 255 us removes 21% of it a frame.
@@ -189,6 +189,9 @@ with the capacitance-only extraction of the drawn N array.
      - The pair deck ends at its last read and its idle P cores are one core of
        scaled devices; the settling windows have a short deck of their own; the
        whole-channel decks run at xtrtol=7; the IDAC's cascode drains no longer
-       float.
+       float. Then the pair deck left each path on the dump between its uses
+       and took the whole-channel decks' reltol of 1e-3, the stab deck's idle
+       hold gates were given their held level, and the sequencer's clock became
+       a digital source.
      - .ci/run's printed wall and user time, the README's CPU table
-     - run A took 1,897 s of wall time and 153.6 CPU-minutes of user time, and a second clean-clone run of the same design 2,218 s and 180.1 (the limit is 35 minutes and 140); a frame takes 621 s at tt and comp 1,015 s, and a pair run 54 s nominal and up to 110 s with mismatch, over its 30 s.
+     - run E took 1,606 s of wall time and 120.2 CPU-minutes of user time, against 35 minutes and 140 (run A: 1,897 s and 153.6); a frame takes 494 s at tt and comp 1,046 s. A pair run at tt took 21 s of analysis with two other simulations on the machine and 22 to 34 s among eight runs in run E, against its 30 s.

@@ -48,26 +48,28 @@ Between frames the dump holds nout at vmid, xp is parked on vddh and xn on a dio
 
 Every figure below names its run. Unless a line says otherwise, the netlist is the schematic of every block with the capacitance-only extraction of the drawn N array wherever a bench holds the array.
 
-- A: `.ci/run` on a clean clone of commit db85cb2 on this 8-core machine, which runs `signoff run` on `signoff/runquil.toml` and `signoff/rq_narray.toml`: every row at tt, ss_cold and ff_hot, with the mismatch seeds that a row asks for.
+- E: `.ci/run` on a clean clone of commit 03a48bf on this 8-core machine, with nothing else running, which runs `signoff run` on `signoff/runquil.toml` and `signoff/rq_narray.toml`: every row at tt, ss_cold and ff_hot, with the mismatch seeds that a row asks for.
+- A: the same on commit db85cb2, before the pair deck was shortened, the stab deck's idle hold gates were given their level and the sequencer's clock was made digital; the CPU section and the review table compare it.
 - B: `make crossings`, each block's shortest bench at six crossed corners, nominal devices (see Crossed corners).
+- B2: the stab and pair benches again at the six crossed corners on commit 43bc616 (see Crossed corners).
 - C: `make extract-rc`, the pair bench on the array extracted with and without wire resistance (see Drawn N array).
 - D: the channel and start-up benches at ff_hot on five trial changes of the circuits (`doc/failures.md`, Device ratings at vddh = 5.5 V).
 
-The table gives each row's worst figure at each corner from run A, with mismatch samples and the 85 C runs folded into their corner. It is written by `python3 -m runquil.results` from the runs' values.
+The table gives each row's worst figure at each corner from run E, with mismatch samples and the 85 C runs folded into their corner. It is written by `python3 -m runquil.results` from the runs' values.
 
 <!-- results: written by python3 -m runquil.results from the runs named above; edit that, not this table -->
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
-| function_tt | at most 5 % | 0.2554 |  |  | schematic, extracted N array |
-| function | at most 5 % | 0.2554 | 0.2274 | 0.3565 | schematic, extracted N array |
+| function_tt | at most 5 % | 0.2539 |  |  | schematic, extracted N array |
+| function | at most 5 % | 0.2539 | 0.2599 | 0.3526 | schematic, extracted N array |
 | qmis_model_100us | at most 1 % |  |  |  | not built |
-| qmis_channel_20us | at most 1 % | 0.08497 | 0.07984 | 0.1676 | schematic, extracted N array |
-| qmis_one_cell | at most 3 % | 0.07179 | 0.04504 | 0.1789 | schematic, extracted N array |
-| qmis_stretch | at most 0.1 % (stretch) | 0.08497 |  |  | schematic, extracted N array |
+| qmis_channel_20us | at most 1 % | 0.09333 | 0.1293 | 0.2393 | schematic, extracted N array |
+| qmis_one_cell | at most 3 % | 0.07005 | 0.09282 | 0.1964 | schematic, extracted N array |
+| qmis_stretch | at most 0.1 % (stretch) | 0.09333 |  |  | schematic, extracted N array |
 | idac_inl | at most 0.5 LSB | 0.2608 | 0.264 | 0.248 | schematic |
-| droop_85c | at most 1 % | 0.2238 | 0.2073 | 0.2395 | schematic, extracted N array |
-| compliance | at most 1 % | 0.2163 | 0.2511 | 0.3091 | schematic, extracted N array |
-| booster_pm | at least 55 deg | 60.02 | 62.6 | 57.72 | schematic, extracted N array |
+| droop_85c | at most 1 % | 0.2242 | 0.2034 | 0.2284 | schematic, extracted N array |
+| compliance | at most 1 % | 0.2338 | 0.2329 | 0.3184 | schematic, extracted N array |
+| booster_pm | at least 55 deg | 59.29 | 62.23 | 56.84 | schematic, extracted N array |
 | idle_current | at most 120 uA | 72.2 |  |  | schematic, extracted N array |
 | model_agrees | at most 0.3 percentage points |  |  |  | schematic, extracted N array |
 | seq_bench | at most 0 |  |  |  | not built |
@@ -75,38 +77,38 @@ The table gives each row's worst figure at each corner from run A, with mismatch
 | flow_setup | at least 0 ns |  |  |  | not built |
 | flow_hold | at least 0 ns |  |  |  | not built |
 | flow_violations | at most 0 |  |  |  | not built |
-| overstress | at most 0 | 0 | 0 | 338 | schematic, extracted N array |
-| comp_overstress | at most 0 | 0 | 0 | 335 | schematic, extracted N array |
+| overstress | at most 0 | 0 | 0 | 340 | schematic, extracted N array |
+| comp_overstress | at most 0 | 0 | 0 | 338 | schematic, extracted N array |
 | settle | at most 100 ppm | 32.26 | 27.01 | 56.55 | schematic, extracted N array |
-| startup_charge | at most 2 pC | 0.7369 | 0.6671 | 0.8519 | schematic, extracted N array |
-| startup_overstress | at most 0 | 0 | 0 | 237 | schematic, extracted N array |
+| startup_charge | at most 2 pC | 0.74 | 0.6681 | 0.8116 | schematic, extracted N array |
+| startup_overstress | at most 0 | 0 | 0 | 344 | schematic, extracted N array |
 | rq_narray: droop_85c | at most 1 % | 0.2265 | 0.2085 | 0.2422 | extracted N array alone |
 <!-- end of results -->
 
-The overstress rows and the start-up row's count are open at ff_hot only. At vddh = 5.5 V every thick-oxide gate driven rail to rail sits exactly on its 5.5 V rating, and the scan counts excursions of microvolts that last 10 ns or more. Five attempts at them are recorded in `doc/failures.md` (Device ratings at vddh = 5.5 V), with the reason the count cannot reach zero in this architecture. The stretch row, qmis_stretch, is met at tt (0.085%).
+The overstress rows and the start-up row's count are open at ff_hot only. At vddh = 5.5 V every thick-oxide gate driven rail to rail sits exactly on its 5.5 V rating, and the scan counts excursions of microvolts that last 10 ns or more. Five attempts at them are recorded in `doc/failures.md` (Device ratings at vddh = 5.5 V), with the reason the count cannot reach zero in this architecture. The stretch row, qmis_stretch, is met at tt (0.093%). The digital clock of run E moved the whole-channel figures by up to 0.08% against run A (i_ano_ma at ff_hot from 0.99810 to 0.99886 mA, with the same circuits), so those figures are settled to about 0.1% at the decks' reltol of 1e-3; every row they carry has at least 0.6 points of margin, except the stretch row.
 
-Further figures from run A:
+Further figures from run E:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| channel: cathodic and anodic mean current (mA) | 0.99745, 0.99829 | 0.99773, 0.99855 | 0.99644, 0.99810 |
-| comp: ierr_pct in the order of the run, cathodic first (cathodic, anodic) then anodic first (anodic, cathodic) | 0.210, 0.216, 0.206, 0.204 | 0.186, 0.182, 0.251, 0.182 | 0.309, 0.251, 0.279, 0.306 |
+| channel: cathodic and anodic mean current (mA) | 0.99746, 0.99839 | 0.99740, 0.99871 | 0.99647, 0.99886 |
+| comp: ierr_pct in the order of the run, cathodic first (cathodic, anodic) then anodic first (anodic, cathodic) | 0.211, 0.211, 0.234, 0.203 | 0.214, 0.166, 0.233, 0.190 | 0.300, 0.188, 0.278, 0.318 |
 | settle: P_0 and N_0 (ppm) | 20.2, 32.3 | 19.1, 27.0 | 8.9, 56.6 |
-| start-up charge, vddh first and vdd first (pC) | 0.74, 0.31 | 0.67, 0.33 | 0.85, 0.28 |
-| start-up overstress, vddh first and vdd first | 0, 0 | 0, 0 | 237, 14 |
-| booster_pm, lowest of the four (deg) | 60.0 | 62.6 | 57.7 |
+| start-up charge, vddh first and vdd first (pC) | 0.74, 0.31 | 0.67, 0.33 | 0.81, 0.28 |
+| start-up overstress, vddh first and vdd first | 0, 0 | 0, 0 | 344, 262 |
+| booster_pm, lowest of the four (deg) | 59.3 | 62.2 | 56.8 |
 
-The pair bench also reports the charge mismatch of the same cell pair with plain mirrors in place of refresh (mirror_qmis_pct, no row): 13.6 to 17.4% over the 33 runs of run A, against at most 0.18% refreshed. The planted circuit fault (the P sampling switch at the kit's minimum width) was caught by the settle row in run A, and the planted layout fault by LVS.
+The pair bench also reports the charge mismatch of the same cell pair with plain mirrors in place of refresh (mirror_qmis_pct, no row): 13.6 to 17.5% over the 33 runs of run E, against at most 0.20% refreshed. The planted circuit fault (the P sampling switch at the kit's minimum width) was caught by the settle row in run E, and the planted layout fault by LVS.
 
 ![One frame at tt](doc/plots/channel_tt.png)
 
-The plot is the electrode's current and voltage over one frame of run A's channel bench at tt: the supply ramp, the 96 refresh slots, the settle slot, 20 us of cathodic current, the 2 us gap and 20 us of anodic current, then the discharge.
+The plot is the electrode's current and voltage over one frame of run E's channel bench at tt: the supply ramp, the 96 refresh slots, the settle slot, 20 us of cathodic current, the 2 us gap and 20 us of anodic current, then the discharge.
 
 ## Drawn N array
 
 rq_narray is drawn in Magic from the kit's device generators (`make layout`), 884 x 76 um, with xn and vss on metal5, both fed at the centre of the row (0.92 and 0.55 ohm end to end). Its own configuration, `signoff/rq_narray.toml`, judges DRC, LVS and the droop row on its capacitance-only extraction alone, and `signoff/runquil.toml` simulates the same extraction in every bench that instantiates the array (channel, comp, startup, pair, settle, stab, ncell and outstage). The floorplan, layers and straps are described in `layout/README.md`.
 
-| item | figure (run A) | status |
+| item | figure (run E, the same as run A) | status |
 |---|---|---|
 | DRC (KLayout deck and Magic's full rules) | no violation | met |
 | LVS | match | met |
@@ -210,22 +212,28 @@ The decks start from a supply ramp over 2 us, since the whole channel's operatin
 
 ## CPU time
 
-ngspice's analysis time of each run, as it reports it (rusage), from the logs of run A, where up to eight simulations ran at once on this 8-core machine. Repeats under different load vary by up to a third, so the iteration counts in `doc/failures.md` are the better guide to a change.
+ngspice's analysis time of each run, as it reports it (rusage), from the logs of run E, where up to eight simulations ran at once on this 8-core machine. The idac, stab and narray decks print no rusage, so their entries are the wall time of each run from its deck to its log. Repeats under different load vary by up to a third, so the iteration counts are the better guide to a change.
 
-| bench | one run at tt | the other corners | runs in a sign-off | analysis time in run A |
+| bench | one run at tt | the other corners | runs in a sign-off | time in run E |
 |---|---|---|---|---|
-| channel | 621 s (13,194 timepoints) | 716 s ss_cold, 622 s ff_hot | 3 | 33 min |
-| comp | 1,015 s (25,353 timepoints, two frames) | 1,113 s ss_cold, 1,017 s ff_hot | 3 | 52 min |
-| pair | 97 s with mismatch, 54 s nominal at 85 C | 72 to 110 s with mismatch | 33 (ten seeds at each corner, nominal at 85 C) | 45 min |
-| settle | 103 s | 111 s ss_cold, 107 s ff_hot | 3, and 3 more for the planted circuit fault | 11 min |
-| startup | 30 s and 28 s (two orders) | 31 and 31 s ss_cold, 27 and 23 s ff_hot | 3 | 3 min |
-| idac | 8 to 19 s a run | | 30 | about 6 min |
-| stab | about 160 s (eight AC sweeps) | | 3 | about 8 min |
-| narray | 22 s | 24 s ss_cold, 22 s ff_hot | 3 | 1 min |
+| channel | 494 s (10,754 timepoints, 59,460 iterations) | 550 s ss_cold, 496 s ff_hot | 3 | 26 min |
+| comp | 1,046 s (20,648 timepoints, 110,598 iterations, two frames) | 1,085 s ss_cold, 1,005 s ff_hot | 3 | 52 min |
+| pair | 22 to 34 s with mismatch, 34 s nominal at 85 C (8,022 iterations) | 29 to 38 s ss_cold, 24 to 39 s ff_hot | 33 (ten seeds at each corner, nominal at 85 C) | 17 min |
+| settle | 107 s | 111 s ss_cold, 119 s ff_hot | 3, and 3 more for the planted circuit fault | 6 min, and about 3 for the fault |
+| startup | 16 s and 14 s (two orders) | 18 and 16 s ss_cold, 19 and 14 s ff_hot | 3 | 2 min |
+| idac | 6 s a run (wall) | 8 s ss_cold, 9 s ff_hot | 30 | 4 min (wall) |
+| stab | 33 s (wall, eight AC sweeps) | 33 s ss_cold, 26 s ff_hot | 3 | 1.5 min (wall) |
+| narray | 25 s (wall) | 26 s ss_cold, 26 s ff_hot | 3 | 1.3 min (wall) |
 
-Run A took 1,897 s of wall time from clone to verdict and 153.6 CPU-minutes of user time, as `.ci/run` prints them. A second clean-clone run on commit b517c03, whose circuits, benches of the rows and options are the same, gave the same figures to the last digit in 2,218 s and 180.1 CPU-minutes, with comp's three runs at 1,163 to 1,314 s. Neither run meets the 140 CPU-minutes that the plan allows this stage, and only the first meets the 35 minutes of wall time. On a 2-core machine the same work would take 80 to 90 minutes. comp starts only after the pair and idac rows, so its last frame sets the wall time.
+Run E took 1,606 s of wall time from clone to verdict and 120.2 CPU-minutes of user time, as `.ci/run` prints them, against the 35 minutes and 140 CPU-minutes that the plan allows this stage. Run A, the same command on commit db85cb2, took 1,897 s and 153.6 CPU-minutes, and two later clean-clone runs of the same design 180.1 and 199.8 CPU-minutes with the same figures, so the time of a run varies by up to a third with the machine's load. On a 2-core machine run E's work would take at least an hour.
 
-Device evaluation is three quarters of every whole-channel run. The channel holds 1,396 MOSFETs, each about 2.4 us an iteration, and most of its timepoints fall within 10 ns of a clock edge in the 96 refresh slots. The pair deck holds 718, 306 of them in the extracted N array and 189 in the IDAC. Since the first cut the whole-channel frame went from 805 s to about 620 s at tt (xtrtol=7 and the sequencer's lines on the clock's breakpoint) and the pair run from 80 to 130 s to 54 to 110 s (its holds in a few long steps, its 31 idle P cores as one core of scaled devices, the deck ended at its last read, and its settling windows in a deck of their own). The pair run is still over the 30 s that the plan sets for it. Options that cut more (device bypass, trapezoidal integration, looser truncation) moved the held currents by 0.1 to 1.2% and were not kept; `doc/failures.md` gives their figures.
+Three changes since run A cut the time:
+
+- The pair deck leaves each path on the dump from its read to its next use, reads both holds with the IDAC off, and runs at the whole-channel decks' reltol of 1e-3: 8,022 Newton iterations at tt and 85 C against 18,804. Against a run at reltol 1e-5 the held currents moved by at most 0.035%, qmis_pct by 0.026 points and droop_pct by 0.016 points (ff_hot at 85 C, the worst of tt, tt with mismatch and ff_hot). At tt and 85 C with two other simulations on the machine (`signoff sim`, commit 43bc616) it took 21 s of analysis; among eight runs in run E it took 22 to 39 s, against the 30 s that the plan sets.
+- The stab deck keeps the idle cells' sampling switches closed (`doc/failures.md`, Output stage): 26 to 33 s a run in run E against about 160 s in run A.
+- The sequencer's clock is a digital source: at tt the channel frame took 59,460 iterations against 62,627, comp 110,598 against 118,239 and the start-up bench 1,481 and 1,605 against 2,771 and 2,980.
+
+Device evaluation is three quarters of every whole-channel run. The channel holds 1,396 MOSFETs and most of its timepoints fall within 10 ns of a clock edge in the 96 refresh slots, so comp's two frames and the channel's one are two thirds of the whole. Options that cut more (device bypass, trapezoidal integration, looser truncation, a looser tolerance in the settling deck) moved the held currents by 0.1 to 1.2% or the settling error by up to 54 ppm and were not kept; `doc/failures.md` gives their figures.
 
 ## Documents
 

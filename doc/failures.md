@@ -54,12 +54,13 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **IDAC sourced current while disabled.** In the first pair runs every N cell held 5.5 uA more than T delivered. In N slots nout falls to the N gate voltage of about 0.7 V, below the IDAC's parked summing node, and the output cascode then conducted backwards into nout. A thick-oxide device at the output, gated by the enable at vddh level, now blocks both ways when the IDAC is off and acts as a second cascode when it is on.
 - **Device bypass moved the held N current.** With `.option bypass=1` the channel deck at tt took 69,754 Newton iterations, as before, and a 14 us copy of it spent 40% less time in matrix load, but i_cat_ma rose from 0.997454 to 1.000943 (0.35%) and qmis_pct from 0.074 to 0.279. ngspice skips a device's evaluation while its terminal voltages move by less than reltol of their value, about 0.7 mV on a hold gate at reltol 1e-3, which is the likely cause. The decks keep every device evaluated. This run and the next were made outside signoff without its ngspice init file (ngbehavior=hsa), and the unchanged deck was not run that way, so part of each shift may come from the init file.
 - **Trapezoidal integration moved the held N current.** With method=trap the same deck took 12,763 timepoints and 54,328 iterations against 16,827 and 69,759, but i_cat_ma rose to 0.999416 (0.20%) and qmis_pct to 0.173. The decks keep the configuration's gear integration.
+- **Looser settings that did not hold the figures.** Three more ways to cut CPU time were run and not kept. Device bypass in the pair deck at tt took about 40% off its analysis time at the same iteration count, but took N_0's droop from 0.0003% to 0.066% and qmis_pct from 0.019 to 0.024. xtrtol=14 in comp at tt cut its timepoints by 17% but its Newton iterations by only 2.5% (115,293 against 118,239), and moved ierr_pct by up to 0.05 points. The settling deck at reltol 1e-3 in place of 1e-4 halved its iterations but read 71 and 67 ppm at ss_cold against 19 and 27 ppm, and 52 and 3 ppm at ff_hot against 9 and 57: the simulator's tolerance again, as in the false settling error above.
 - **Saving only the written vectors stopped the refresh.** With a `.save` of the 794 vectors that the channel deck writes, no P cell was sampled: xp stayed at 5.0 V and nout rose towards vddh through the P slots, in a 14 us copy of the deck at tt. The cause was not found. The decks keep every vector in memory.
 - **Anodic phase 0.15% low in the channel bench.** The channel decks kept ngspice's default gmin of 1e-12 S, which the simulator puts across every junction. On a P hold gate the junctions of the sampling switch and its dummy to vddh then carried about 3 pA, and the gate rose by 0.15 mV between refresh and the anodic phase: i_cat_ma 0.99898 and i_ano_ma 0.99746 at tt (qmis_pct 0.152). The whole-channel decks now run with gmin 1e-15 S and rshunt 1e15 ohm, as the pair bench does, and at xtrtol=7: 0.99745 and 0.99819 at tt (qmis_pct 0.074), with P_0's gate moving by 20 uV.
 
 ## Device ratings at vddh = 5.5 V
 
-With vddh at 5.5 V (ff_hot, and the crossed corners at the high supplies) every thick-oxide gate that is driven rail to rail sits exactly on its 5.5 V rating, and the overstress rows count an excursion past it however small once it lasts 10 ns. The present design counts 338 devices in the channel bench at ff_hot (worst 44.7 mV on xpkp), 335 in comp and 238 (vddh first) and 14 (vdd first) in the start-up bench, none at tt or ss_cold and none at the crossed corners with vddh at 4.5 V. Five attempts were made, each run in the start-up bench and the channel bench at ff_hot (schematic with the extracted N array, nominal devices). Attempts 1 and 2 started from the present design, and each later one adds to an earlier one, as it says.
+With vddh at 5.5 V (ff_hot, and the crossed corners at the high supplies) every thick-oxide gate that is driven rail to rail sits exactly on its 5.5 V rating, and the overstress rows count an excursion past it however small once it lasts 10 ns. The design counted 338 devices in the channel bench at ff_hot (worst 44.7 mV on xpkp), 335 in comp and 238 (vddh first) and 14 (vdd first) in the start-up bench in run A of the README, none at tt or ss_cold and none at the crossed corners with vddh at 4.5 V. With the sequencer's clock a digital source (run E, the same circuits) the counts are 340, 338, 344 and 262. In the vdd-first order of run E nearly all of them are 10 uV or less past the rating, for 25 to 160 ns at 12.03 us as vddh ends its ramp; the clock changes the deck's timepoints there, and the two runs' excursions were not compared device by device. Five attempts were made, each run in the start-up bench and the channel bench at ff_hot (schematic with the extracted N array, nominal devices). Attempts 1 and 2 started from the present design, and each later one adds to an earlier one, as it says.
 
 1. **Steps cut at their source.** sbus_p floated at 0.82 V until the first P slot and then rose by 3.5 V, which lifted the off sampling switches' gates (smp_low) 13.4 mV above vddh for 15 ns in all 33 cells, and xp stepped between its park at vddh and its regulated level. sbus_p was parked through a pfet on a P memory replica at 1 uA while iso_p is open, and xp on a second vrefp follower with 2 pF. The first-slot kick fell to 1.4 mV and xpkp's 44.7 mV went, but the channel count rose to 341 (worst 27.5 mV, the IDAC's ls) and the start-up counts to 271 and 215, since both park nodes settle for about a microsecond after each vddh ramp and move the held gates with them.
 2. **Stiffer shifter outputs.** The loads of rq_ls became 0.84/0.5 um, four times stronger, with 4/0.15 um thin pull-downs, 8/0.5 um cascodes and a 1 and 2 um input inverter, so the pull-down stays five times the load at ss_cold. The edges fell from 1.3 to 0.46 ns at ff_hot, the channel count from 338 to 329 (the latches of the output stage's and the discharge switch's shifters, whose kicks now end within 10 ns) and the start-up count with vddh first from 238 to 94, with the worst excursion unchanged at 44.7 mV. The channel's currents moved (i_cat_ma 0.99648 to 0.99788, qmis_pct 0.216 to 0.175 at ff_hot), and with its wake device unchanged the shifter woke with out high at ff_hot with 40 fF on outb. A 0.84/0.5 um wake device mends the wake, and with it the start-up counts are 236 and 14 and the channel count is again 329 (worst 44.7 mV on xpkp for 10.6 ns).
@@ -72,6 +73,6 @@ None was kept, since none lowered the counts without moving another figure or br
 ## Open
 
 - **Wake with a slow vddh ramp.** The ls bench now wakes a shifter with vdd down and 40 fF on outb, at a 2 us and a 200 us vddh ramp. Nominal devices wake with out low at every corner. With eight mismatch seeds and the 200 us ramp, two seeds at tt end with out high (4.34 and 4.41 V), and three at ff_hot take out to 4.4 to 4.6 V late in the ramp before it falls back, while every seed wakes cleanly at 2 us and at ss_cold. The whole-channel start-up bench ramps in 2 us only. These runs used the sign-off's ngspice settings. A plain ngspice run of the same deck woke cleanly, so the outcome also depends on the simulator's compatibility mode, and the sign-off's settings are the ones that count.
-- **IDAC edges at ff_hot.** Sub-nanosecond Miller kicks still put up to 2.006 V across a few thin IDAC devices for 0.34 ns (turn-on bench). The IDAC's own shifter output ls, which drives thick gates at vddh, is pushed up to 27.5 mV above 5.5 V for up to 57 ns as the output cascodes' channels rise under it (channel bench at ff_hot in the clean-clone run of the README).
+- **IDAC edges at ff_hot.** Sub-nanosecond Miller kicks still put up to 2.006 V across a few thin IDAC devices for 0.34 ns (turn-on bench). The IDAC's own shifter output ls, which drives thick gates at vddh, is pushed up to 27.5 mV above 5.5 V for up to 57 ns as the output cascodes' channels rise under it (channel bench at ff_hot in run A of the README; 28 mV for 57 ns in run E).
 - **Settling with mismatch.** Runs at the default chgtol gave 260 to 410 ppm of settling error over the ff_hot seeds, which were not run again at chgtol=1e-16.
 - **First frame after a power-up with the electrode held.** With elec at vddh/2 while the supplies rise (the old comp bench), sbus_p and the P hold gates are left above vddh, and the first frame's early P cells are sampled short: 6.3% on P_0 in a 3.5 us window at tt in the shortened pair deck. Later frames are not affected. The power-up sequence decides whether this can happen on the chip.
