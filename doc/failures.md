@@ -42,7 +42,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Idle xp above vddh.** The P cascodes' wells sit on xp, so each cascode's drain junction couples nout into the idle xp. A reduced output-stage deck at tt (a T slot into N_0, then a cathodic phase with the electrode swept from 0.5 V to 4.3 V) traced the branches into xp. At the edge that ends the T slot, T put 0.215 pC into xp after its cascode had stopped, the cascodes took 0.284 pC out and the step of nout onto the dump brought 0.270 pC back through the junctions, so xp rose from 4.66 V to 4.95 V. Over the sweep 0.226 pC more came in through the junctions and left through the select switches of the 33 cells (0.136 pC, 0.2 nA into P_0's) and the array's strap (0.079 pC), and xp reached 5.12 V (5.13 V in comp). P_0's hold gate moved by 27 uV over the sweep, the same as with the electrode held at 1.5 V, and the anodic current agreed to six digits, so the idle xp did not move the held state. xp is now parked on vddh and xn on a 0.6 to 0.7 V diode node whenever their paths are off. In comp at tt (two frames) xp stays at 5.0005 V or below through both cathodic phases and within 31 mV of vddh for about 10 ns at each edge that turns the P path off, and xn stays between 0.41 and 0.74 V through both anodic phases (0.15 V before).
 - **A slow park on xn upset sampling.** xn was first parked on vrefn through a 0.42/4 um switch. After each kick from nout it relaxed over about 100 ns and was still moving when a sampling window closed, and a moving xn drives current into nout through the N cascodes' junctions. In a shortened copy of the pair deck at ss_cold (reltol 1e-6) P_0's settling error rose from 20 to 80 ppm and N_0's from 23 to 97 ppm. xn is now parked through a 1/0.15 um switch on a node held by a diode at 4 uA, which settles in about 10 ns: 21 and 24 ppm.
 - **Slow start of the P path at ss_cold.** The gp clamp's gate rose through a 0.42/4 um pull-up, so the clamp held gp near vddh for the first 50 to 100 ns of a P slot before the booster could slew it down. In the shortened pair deck at ss_cold (reltol 1e-6) P_0 and N_0 (through T) settled to 59 and 55 ppm when the 500 ns window closed. A 4/0.5 um pull-up releases the clamp within a few ns and keeps the slow fall that turns the cascode off: 22 and 24 ppm. At the configuration's reltol of 1e-4 the same deck read 489 and 461 ppm before and 88 and 7 ppm after, and the pair bench at ss_cold (nominal) 481 and 463 ppm before and 37 and 12 ppm after, so most of the figure first reported was the simulator's tolerance on the large transient at the start of the slot.
-- **Floating hold gates in the loop-gain bench.** The stab deck left the 31 idle cells of each array with their sampling switches open, so their hold gates had no DC path. The operating point of the one-cell case on the P side at the high end of compliance then took about four minutes of gmin stepping, and the whole deck 370 s of CPU at tt, and the idle cells' gates had no defined level. The idle cells' sampling switches now stay closed in every case, so every hold gate sits at the reference gate as after a refresh. The deck takes about 40 s at tt, the 32-cell margins do not move, and the one-cell margins fall by 0.06 to 0.73 degrees: the lowest went from 60.02 to 59.29 degrees at tt and from 57.72 to 56.84 at ff_hot.
+- **Floating hold gates in the loop-gain bench.** The stab deck left the 31 idle cells of each array with their sampling switches open, so their hold gates had no DC path. The operating point of the one-cell case on the P side at the high end of compliance then took about four minutes of gmin stepping, and the whole deck 370 s of CPU at tt, and the idle cells' gates had no defined level. The idle cells' sampling switches now stay closed in every case, so every hold gate sits at the reference gate as after a refresh. The deck takes about 40 s at tt. There the 32-cell margins do not move and the one-cell margins fall by 0.06 to 0.73 degrees, the lowest from 60.02 to 59.29 degrees; at ff_hot the lowest went from 57.72 to 56.84.
 
 ## Channel top level
 
