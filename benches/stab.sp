@@ -26,8 +26,6 @@ voff_n0 off_n0_s 0 0
 roff_n0 off_n0_s off_n0 1.2k
 von_n on_n_s 0 0
 ron_n on_n_s on_n 1.2k
-voff_n off_n_s 0 {vdd}
-roff_n off_n_s off_n 1.2k
 von_p0 on_p0_s 0 0
 ron_p0 on_p0_s on_p0 1.2k
 von_p on_p_s 0 0
@@ -87,7 +85,6 @@ set elec_hi = $&elec_hi
 alter von_n0 dc = $level
 alter voff_n0 dc = 0
 alter von_n dc = 0
-alter voff_n dc = $level
 alter von_p0 dc = 0
 alter von_p dc = 0
 alter vn_on dc = $level
@@ -105,7 +102,6 @@ wrdata stab_n_lo_1.txt T
 alter von_n0 dc = $level
 alter voff_n0 dc = 0
 alter von_n dc = $level
-alter voff_n dc = 0
 alter von_p0 dc = 0
 alter von_p dc = 0
 alter vn_on dc = $level
@@ -123,7 +119,6 @@ wrdata stab_n_lo_32.txt T
 alter von_n0 dc = $level
 alter voff_n0 dc = 0
 alter von_n dc = 0
-alter voff_n dc = $level
 alter von_p0 dc = 0
 alter von_p dc = 0
 alter vn_on dc = $level
@@ -141,7 +136,6 @@ wrdata stab_n_hi_1.txt T
 alter von_n0 dc = $level
 alter voff_n0 dc = 0
 alter von_n dc = $level
-alter voff_n dc = 0
 alter von_p0 dc = 0
 alter von_p dc = 0
 alter vn_on dc = $level
@@ -159,7 +153,6 @@ wrdata stab_n_hi_32.txt T
 alter von_n0 dc = 0
 alter voff_n0 dc = $level
 alter von_n dc = 0
-alter voff_n dc = $level
 alter von_p0 dc = $level
 alter von_p dc = 0
 alter vn_on dc = 0
@@ -177,7 +170,6 @@ wrdata stab_p_lo_1.txt T
 alter von_n0 dc = 0
 alter voff_n0 dc = $level
 alter von_n dc = 0
-alter voff_n dc = $level
 alter von_p0 dc = $level
 alter von_p dc = $level
 alter vn_on dc = 0
@@ -195,7 +187,6 @@ wrdata stab_p_lo_32.txt T
 alter von_n0 dc = 0
 alter voff_n0 dc = $level
 alter von_n dc = 0
-alter voff_n dc = $level
 alter von_p0 dc = $level
 alter von_p dc = 0
 alter vn_on dc = 0
@@ -213,7 +204,6 @@ wrdata stab_p_hi_1.txt T
 alter von_n0 dc = 0
 alter voff_n0 dc = $level
 alter von_n dc = 0
-alter voff_n dc = $level
 alter von_p0 dc = $level
 alter von_p dc = $level
 alter vn_on dc = 0

@@ -56,7 +56,7 @@ def bridge():
         "* subcircuit of more than about 100 ports.",
         "",
         "* the clock, a digital source; the bench writes its edges into the run's folder",
-        f'aclk [ d_clk ] rq_seq_clock',
+        "aclk [ d_clk ] rq_seq_clock",
         f'.model rq_seq_clock d_source input_file="{CLOCK_FILE}"',
         "",
         "* the other pins in, threshold at half the core supply",

@@ -61,9 +61,10 @@ def read(side, mark, idac=False):
     return [slot(*path(side), "dump_en", *on), slot(*path(side), "dump_en", *on, mark=mark)]
 
 
-def dump(side, count):
-    """The path left on the dump after its read, on the same lines, so that nothing switches."""
-    return [slot(*path(side), "dump_en")] * count
+def dump(side, count, mark=""):
+    """The path on the dump for count slots, the first one marked; the lines stay the same,
+    so nothing switches between them."""
+    return [slot(*path(side), "dump_en", mark=mark)] + [slot(*path(side), "dump_en")] * (count - 1)
 
 
 def compliance(side, mark):
@@ -90,9 +91,9 @@ def schedule():
     slots += [p_refresh(32, mark="t_sample"), n_refresh(0, mark="n_sample")] + read("n", "n_early") + dump("n", 61)
     slots += [slot("n_on", "sel_n0", "out_en", mark="cat" if k == 0 else "") for k in range(PHASE_SLOTS)]
     # the gap: P_0 on the dump as N_0 leaves the electrode; charge is split at its middle
-    slots += [slot("p_on", "sel_p0", "dump_en", mark="gap")] + dump("p", GAP_SLOTS - 1)
+    slots += dump("p", GAP_SLOTS, mark="gap")
     slots += [slot("p_on", "sel_p0", "out_en", mark="ano" if k == 0 else "") for k in range(PHASE_SLOTS)]
-    slots += [slot("p_on", "sel_p0", "dump_en", mark="tail")] + read("p", "p_late")
+    slots += dump("p", 1, mark="tail") + read("p", "p_late")
     slots += compliance("p", "p_comp")
 
     # N_0 late read, HOLD_S after its switch opened. P_0 stays on the dump until then and
