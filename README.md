@@ -225,7 +225,7 @@ ngspice's analysis time of each run, as it reports it (rusage), from the logs of
 | stab | 33 s (wall, eight AC sweeps) | 33 s ss_cold, 26 s ff_hot | 3 | 1.5 min (wall) |
 | narray | 25 s (wall) | 26 s ss_cold, 26 s ff_hot | 3 | 1.3 min (wall) |
 
-Run E took 1,606 s of wall time from clone to verdict and 120.2 CPU-minutes of user time, as `.ci/run` prints them, against the 35 minutes and 140 CPU-minutes that the plan allows this stage. Run A, the same command on commit db85cb2, took 1,897 s and 153.6 CPU-minutes, and two later clean-clone runs of the same design 180.1 and 199.8 CPU-minutes with the same figures, so the time of a run varies by up to a third with the machine's load. On a 2-core machine run E's work would take at least an hour.
+Run E took 1,606 s of wall time from clone to verdict and 120.2 CPU-minutes of user time, as `.ci/run` prints them, against the 35 minutes and 140 CPU-minutes that the plan allows this stage. Run A, the same command on commit db85cb2, took 1,897 s and 153.6 CPU-minutes, and two later clean-clone runs of the same design 180.1 and 199.8 CPU-minutes with the same figures, so the time of a run varies by up to a third with the machine's load. A repeat on commit bd18bff, whose only changes are a tidier pair schedule that writes the same slots and a stab source that drove nothing, gave the same values to the last digit in 1,246 s and 106.8 CPU-minutes. On a 2-core machine run E's work would take at least an hour.
 
 Three changes since run A cut the time:
 
