@@ -57,8 +57,8 @@ def amplitude_error_pct(mean_currents, target):
     return max(errors)
 
 
-def inl_lsb(codes, currents):
-    """Largest integral non-linearity against the end-point line, in measured LSB."""
+def inl_profile(codes, currents):
+    """Codes in rising order and each one's non-linearity against the end-point line, in measured LSB."""
     codes = np.asarray(codes, dtype=int)
     currents = np.asarray(currents, dtype=float)
     if codes.shape != currents.shape or codes.size < 3:
@@ -74,7 +74,12 @@ def inl_lsb(codes, currents):
         raise MeasureError("the end points are equal, so the LSB is zero")
     lsb = span / (codes[-1] - codes[0])
     line = currents[0] + (codes - codes[0]) * lsb
-    return float(np.max(np.abs((currents - line) / lsb)))
+    return codes, (currents - line) / lsb
+
+
+def inl_lsb(codes, currents):
+    """Largest integral non-linearity against the end-point line, in measured LSB."""
+    return float(np.max(np.abs(inl_profile(codes, currents)[1])))
 
 
 def phase_margin_deg(freq, loop):

@@ -87,6 +87,10 @@ def limit(row):
     return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
+# figures that come from the real-number model, by bench or by figure
+MODEL = {"model": "real-number model", "channel.agree_pp": "model against the schematic, extracted N array"}
+
+
 def table(sources):
     """Markdown lines for (configuration, values.csv, netlist words, row prefix) sources."""
     lines = ["| row | limit | tt | ss_cold | ff_hot | netlist |", "|---|---|---|---|---|---|"]
@@ -99,6 +103,8 @@ def table(sources):
                 netlist = alone
             elif bench is None:
                 netlist = "not built"
+            elif row["figure"] in MODEL or bench["name"] in MODEL:
+                netlist = MODEL.get(row["figure"], MODEL.get(bench["name"]))
             else:
                 netlist = "schematic, extracted N array" if draws_array(bench) else "schematic"
             cells = []
@@ -109,13 +115,14 @@ def table(sources):
     return lines
 
 
-def write(readme, lines):
+def write(readme, lines, start=START, end=END):
+    """Put lines between the markers start and end of a file, leaving the rest as written."""
     text = readme.read_text()
-    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
-        raise ResultsError(f"{readme} must hold the results markers once each, in order")
-    head, rest = text.split(START)
-    _, tail = rest.split(END)
-    readme.write_text(head + START + "\n" + "\n".join(lines) + "\n" + END + tail)
+    if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
+        raise ResultsError(f"{readme} must hold the markers {start!r} and {end!r} once each, in order")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    readme.write_text(head + start + "\n" + "\n".join(lines) + "\n" + end + tail)
 
 
 def main(argv):
