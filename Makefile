@@ -3,7 +3,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl netlists demo test crossings clean layout layout-png extract-rc
+.PHONY: all rtl netlists demo test crossings clean layout layout-png extract-rc datasheet
 
 all: rtl netlists layout
 
@@ -20,6 +20,16 @@ cells/rq_channel.spice sim/rq_seq_bridge.spice: runquil/gen.py
 
 demo: rtl layout
 	$(PYTHON) -m runquil.demo
+
+# The datasheet from a finished sign-off's runs, with its own droop-curve and noise
+# benches run first: make datasheet RUN=build/signoff RUN_NAME="G, .ci/run on a clean clone of ..."
+RUN ?= $(BUILD)/signoff
+
+datasheet: layout
+	@test -n "$(RUN_NAME)" || { echo "RUN_NAME must name the run, e.g. RUN_NAME=\"G, .ci/run on a clean clone of ...\"" >&2; exit 1; }
+	signoff sim signoff/runquil.toml droop_curve --corner tt --at temp=85
+	signoff sim signoff/runquil.toml noise --corner tt
+	$(PYTHON) -m runquil.datasheet $(RUN) "$(RUN_NAME)"
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -20,7 +20,7 @@ Runquil is one biphasic current-stimulator channel for a wearable nerve-stimulat
 | output compliance, both phases | 0.5 | | vddh - 0.7 | V |
 | electrode | | 1 kohm + 1 uF to vddh/2 | | |
 
-The limits that the design is signed off against are the specification's, in `signoff/runquil.limits.toml`, and the measured figures are in the table of results below.
+The limits that the design is signed off against are the specification's, in `signoff/runquil.limits.toml`, and the measured figures are in the table of results below. The datasheet, `doc/datasheet.md`, gives the pins, the frame and every figure with its curves.
 
 ## Design
 
@@ -71,7 +71,7 @@ The table gives each row's worst figure at each corner from run E, with mismatch
 | compliance | at most 1 % | 0.2338 | 0.2329 | 0.3184 | schematic, extracted N array |
 | booster_pm | at least 55 deg | 59.29 | 62.23 | 56.84 | schematic, extracted N array |
 | idle_current | at most 120 uA | 72.2 |  |  | schematic, extracted N array |
-| model_agrees | at most 0.3 percentage points |  |  |  | schematic, extracted N array |
+| model_agrees | at most 0.3 percentage points |  |  |  | model against the schematic, extracted N array |
 | seq_bench | at most 0 |  |  |  | not built |
 | seq_reset | at most 0 |  |  |  | not built |
 | flow_setup | at least 0 ns |  |  |  | not built |
@@ -160,7 +160,9 @@ Three commands set up and run the project, from its root:
 ```
 make all      # the sequencer, the generated netlists and the drawn N array (build/layout/rq_narray.gds)
 make test     # the project's tests (pytest)
-make demo     # the whole channel at tt (about 10 minutes): prints its figures, writes doc/plots/channel_tt.png
+make demo     # the whole channel at tt (about 10 minutes): shows its progress, prints its figures, writes doc/plots/channel_tt.png
+make datasheet RUN=build/signoff RUN_NAME="G, .ci/run on a clean clone of ..."
+              # the datasheet's plots and tables from a finished sign-off's runs, after the droop-curve and noise benches (about 40 s)
 ```
 
 `make crossings` runs each block's shortest bench at the six crossed corners, and `make extract-rc` extracts the N array with wire resistance and prints the shift of the pair bench's held currents. Both stay out of CI.
@@ -237,6 +239,7 @@ Device evaluation is three quarters of every whole-channel run. The channel hold
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet for a designer who integrates the channel, with its pins, frame, results at every corner and main curves.
 - `doc/design_review.rst`: the review of the architecture and of the first cut, with the case, fix, covering run and present figure of each finding.
 - `doc/failures.md`: design failures met so far, with cause and fix.
 - `signoff/pending`: every row not met yet, with its figure and reason, and every part of the specification not built yet.

@@ -16,6 +16,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **N booster's phase margin lost to the xn strap.** With xn drawn on metal5 (20.5 um) over a metal4 plane (19.2 um), 0.79 ohm end to end, the extraction put 791 fF of wiring on xn against the 300 fF that the schematic had estimated, and the stab bench gave the n booster 54.8 degrees with one cell at elec = vddh - 0.7 V at ff_hot, against 55. Per unit of resistance metal5 adds less capacitance than metal4, so xn is now metal5 alone, 28 um wide (0.92 ohm), with the capacitors raised 7.5 um to make room: 582 fF and 57.7 degrees.
 - **Droop bench stopped on the schematic array.** With the bench amplifier that holds xn written as a clamped behavioural source, ngspice stopped with 'Timestep too small' at xn when the centre cell was selected for its late read. A linear controlled source holds xn instead, and the run completes: 0.124% at tt and 85 C on the schematic.
 - **Droop reads without a point.** Mean-value measures over 0.7 us read windows failed with 'out of interval', because the timestep grows to more than a microsecond while the cells hold. The bench amplifier leaves no ripple, so each read now takes the settled current at one instant.
+- **Droop-curve bench over its CPU budget.** The first droop_curve deck read P cell 0 inside the whole schematic P array, whose 66 level shifters took the deck to 146 s of analysis at tt and 85 C against the minute allowed. The P side is now a lone rq_pcore with its controls driven at vddh level, and the deck takes 16 s with the N cell's curve unchanged (0.2256% at 308 us in both). The lone P cell's change at 309 us is 0.0024% against 0.0056% in the array, since its sampling bus carries no other switches.
 
 ## IDAC
 
