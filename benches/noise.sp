@@ -10,8 +10,13 @@ vhigh high 0 {vdd}
 * sampling: cell diode-connected around its cascode, switch closed
 xsample xn_s nout_s high high low vdd 0 rq_ncell
 iref vddh nout_s dc 31.25u ac 1
+* output stage's junctions and wiring on nout
 cnout nout_s 0 1p
-xcas_s nout_s vcas_s xn_s 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* the output stage's n cascode, four 50/0.5 um devices with their bodies on xn
+xcas_s1 nout_s vcas_s xn_s xn_s sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcas_s2 nout_s vcas_s xn_s xn_s sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcas_s3 nout_s vcas_s xn_s xn_s sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcas_s4 nout_s vcas_s xn_s xn_s sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 * noiseless stand-in for the booster, so the estimate leaves out its own noise
 ecas_s vcas_s vcas_bias vrefn xn_s 1e3
 vcas_bias vcas_bias 0 1.2
@@ -22,7 +27,10 @@ vrefn vrefn 0 0.30
 xdeliver xn_d nout_d high low high vdd 0 rq_ncell
 vhold hold 0 0.7
 rhold hold xdeliver.gate 1e12
-xcas_d nout_d vcas_d xn_d 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcas_d1 nout_d vcas_d xn_d xn_d sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcas_d2 nout_d vcas_d xn_d xn_d sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcas_d3 nout_d vcas_d xn_d xn_d sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcas_d4 nout_d vcas_d xn_d xn_d sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 ecas_d vcas_d vcas_bias vrefn xn_d 1e3
 vout out 0 dc {vddh/2} ac 1
 vsense out nout_d 0

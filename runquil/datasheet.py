@@ -394,6 +394,35 @@ def worst_corner(found, row):
     return next(corner for corner in CORNERS if value in found.get(corner, [])), value
 
 
+def misses(row, found):
+    """(corner, worst value) of each corner where a row's worst value breaks its limit."""
+    broken = []
+    for corner in CORNERS:
+        if corner not in found:
+            continue
+        value = results.worst(found[corner], row)
+        if ("max" in row and value > row["max"]) or ("min" in row and value < row["min"]):
+            broken.append((corner, value))
+    return broken
+
+
+def open_lines(sources, run):
+    """Sentences naming the rows that a run left without a figure and the rows that it missed."""
+    blank, missed = [], []
+    for config, values_path, prefix in sources:
+        values = results.read_values(values_path)
+        for row in results.config_rows(config)[0]:
+            found = values.get(row["name"], {})
+            if not found:
+                blank.append(prefix + row["name"])
+            elif not row.get("stretch"):
+                missed += [f"{prefix}{row['name']} at {corner} ({value:.4g}, {results.limit(row)})"
+                           for corner, value in misses(row, found)]
+    lines = [f"- Rows without a figure in run {run}: {', '.join(blank) if blank else 'none'}."]
+    lines.append(f"- Rows missed in run {run}: {', '.join(missed) if missed else 'none'}.")
+    return lines
+
+
 def corner_table(spec, narray):
     lines = ["| figure | bench | tt | ss_cold | ff_hot | netlist |", "|---|---|---|---|---|---|"]
 
@@ -437,7 +466,7 @@ def noise_table(log):
     value = {name: one(log, name) for name in names}
     cell = value["sampled_ppm"]
     return [
-        "| estimate (noise bench, tt, 27 C, schematic N cell, nominal devices) | value |",
+        "| estimate (noise bench run by make datasheet, tt, 27 C, schematic N cell, nominal devices) | value |",
         "|---|---|",
         f"| gm/I of the memory device, from a 1 % step of the sampled current | {value['gm_over_i']:.3g} 1/V |",
         f"| noise on the hold node while sampling, 1 Hz to 10 GHz | {value['sampled_uv']:.3g} uV rms |",
@@ -504,6 +533,8 @@ def generate(run, name, droop_log=DROOP_LOG, noise_log=NOISE_LOG, gds=GDS, sheet
                  f"| drawn N array (32 cells and two dummies) | {width:.4g} um | {height:.4g} um | "
                  f"{width * height / 1e6:.4f} mm2 |"],
         "residual": residual_lines(trains, name),
+        "open": open_lines([("signoff/runquil.toml", spec / "values.csv", ""),
+                            ("signoff/rq_narray.toml", narray / "values.csv", "rq_narray: ")], name),
     }
     for block, lines in blocks.items():
         results.write(sheet, lines, *marks(block))

@@ -200,7 +200,7 @@ The unit current and its integral non-linearity against the end-point line, in m
 The droop_curve bench refreshes cell 0 of the extracted N array and one P memory cell (rq_pcore, schematic, with its controls driven at vddh level in place of its level shifters) from a 31.25 uA bench reference, and reads each held current at ten hold times at tt and 85 C, nominal devices. A read selects the cell for 1.5 to 2 us with its drain held as in delivery. The hold time runs from the opening of the sampling switch. The lone P cell has no other switches on its sampling bus, so its droop is about half of P_0's in the pair bench, and both are three orders below the N cell's. The row itself (droop_85c) is judged by the pair and narray benches at every corner.
 
 <!-- droop: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->
-| read | N cell 0: hold (us) | change (%) | P cell 0: hold (us) | change (%) |
+| read | N cell 0: hold (us) | change (%) | P cell: hold (us) | change (%) |
 |---|---|---|---|---|
 | 1 | 1.1 | +0.0000 | 2.4 | +0.0000 |
 | 2 | 25.1 | -0.0177 | 25.4 | +0.0003 |
@@ -236,18 +236,19 @@ Run F, .ci/run on a clean clone of commit bd18bff holds no model runs, so the re
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate from `.noise` and no transient figure of this datasheet contains noise. The noise bench holds one N cell (the schematic cell, the same devices as the drawn one) at 31.25 uA in two states. While sampling, the cell is diode-connected around its cascode through its closed sampling switch, and the output noise on the hold node integrated over the loop's whole band is the noise that the switch freezes when it opens. Multiplied by the memory device's gm/I it gives the error of the held current in one refresh. In delivery, with the switch open and the gate held, the bench reads the noise of the current that the cell delivers through its cascode. The booster and the reference are noiseless stand-ins, and iso_n is left out of the sampling loop because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. Cells are taken as independent, so 32 cells give the one-cell figure divided by the square root of 32. Below a few kilohertz the refresh removes most of the memory device's flicker noise, because the cell is sampled again before every pulse.
+ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate from `.noise` and no transient figure of this datasheet contains noise. The noise bench holds one N cell (the schematic cell, the same devices as the drawn one) at 31.25 uA in two states. While sampling, the cell is diode-connected around its cascode through its closed sampling switch, and the output noise on the hold node integrated over the loop's whole band is the noise that the switch freezes when it opens. Multiplied by the memory device's gm/I it gives the error of the held current in one refresh. In delivery, with the switch open and the gate held, the bench reads the noise of the current that the cell delivers through its cascode. The booster and the reference are noiseless stand-ins, and iso_n is left out of the sampling loop because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. Cells are taken as independent, so 32 cells give the one-cell figure divided by the square root of 32. Each N cell samples T just after T was itself sampled, so an N cell's held current carries T's sampled noise as well as its own, about the square root of 2 times the one-cell figure. Below a few kilohertz the refresh removes most of the memory device's flicker noise, because the cell is sampled again before every pulse.
 
 <!-- noise: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->
-| estimate (noise bench, tt, 27 C, schematic N cell, nominal devices) | value |
+| estimate (noise bench run by make datasheet, tt, 27 C, schematic N cell, nominal devices) | value |
 |---|---|
 | gm/I of the memory device, from a 1 % step of the sampled current | 12.1 1/V |
-| noise on the hold node while sampling, 1 Hz to 10 GHz (kT/C on 2 pF is 45.5 uV) | 55 uV rms |
-| held current error it leaves at the switch's opening, one cell | 664 ppm rms |
-| the same for 32 cells, independent samples | 117 ppm rms |
-| delivered current noise of one cell, 1 kHz to 1 MHz | 23.1 nA rms (741 ppm of 31.25 uA) |
+| noise on the hold node while sampling, 1 Hz to 10 GHz | 56 uV rms |
+| the same against kT/C on 2 pF at 27 C (45.5 uV) | 1.23 |
+| held current error it leaves at the switch's opening, one cell | 676 ppm rms |
+| the same for 32 cells, independent samples | 120 ppm rms |
+| delivered current noise of one cell, 1 kHz to 1 MHz | 23.2 nA rms (742 ppm of 31.25 uA) |
 | the same for 32 cells at 1 mA, independent cells | 131 ppm rms |
-| delivered current noise density of one cell at 1 kHz and 100 kHz | 200 and 29.4 pA/rtHz |
+| delivered current noise density of one cell at 1 kHz and 100 kHz | 200 and 29.5 pA/rtHz |
 <!-- end of noise -->
 
 ## Area
@@ -268,11 +269,14 @@ The supply current between pulses is the current from vdd and vddh together over
 
 ## Not covered
 
-- The real-number model, its 1 mA mismatch over 20 seeds, its agreement with the whole channel and its 1000-pulse residual are given only when the named run holds the model's runs.
-- The sequencer's self-checking bench, its reset test and its routed flow are not part of this release's runs.
-- The overstress rows are missed at ff_hot (vddh = 5.5 V), where every thick-oxide gate driven rail to rail sits on its 5.5 V rating and excursions of microvolts lasting 10 ns or more are counted. None is counted at tt or ss_cold.
+<!-- open: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->
+- Rows without a figure in run F, .ci/run on a clean clone of commit bd18bff: qmis_model_100us, model_agrees, seq_bench, seq_reset, flow_setup, flow_hold, flow_violations.
+- Rows missed in run F, .ci/run on a clean clone of commit bd18bff: overstress at ff_hot (340, at most 0), comp_overstress at ff_hot (338, at most 0), startup_overstress at ff_hot (344, at most 0).
+<!-- end of open -->
+
+- The overstress rows count every excursion past a device's rating that lasts 10 ns or more. At vddh = 5.5 V every thick-oxide gate driven rail to rail sits on its 5.5 V rating, and excursions of microvolts are counted there.
 - With mismatch and a 200 us vddh ramp some level shifters wake with their output high. The start-up bench ramps in 2 us only.
 - The droop curve and the noise estimate are at tt with nominal devices only. The compliance, IDAC and loop-gain plots are at tt, and the other corners appear in the tables only.
 - The capacitance-only extraction of the N array carries no wire resistance. An extraction with resistance, run outside the sign-off, moved the held N current by 13 ppm at most.
-- No figure contains noise, and the noise figures are estimates.
-- No other block than the N array is drawn, and no figure comes from an extraction of the whole channel.
+- No transient figure contains noise, and the noise figures are estimates.
+- No block other than the N array is drawn, and no figure comes from an extraction of the whole channel.
