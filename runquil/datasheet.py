@@ -42,7 +42,7 @@ class SheetError(ValueError):
 
 
 def marks(name):
-    return (f"<!-- {name}: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->",
+    return (f"<!-- {name}: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->",
             f"<!-- end of {name} -->")
 
 
@@ -372,10 +372,10 @@ KEY_ROWS = [
 ]
 
 
-def key_table(spec):
+def key_table(spec, run):
     rows = {row["name"]: row for row in results.config_rows("signoff/runquil.toml")[0]}
     values = results.read_values(spec / "values.csv")
-    lines = ["| figure | typ (tt) | worst | limit |", "|---|---|---|---|"]
+    lines = [f"Run {run}.", "", "| figure | typ (tt) | worst | limit |", "|---|---|---|---|"]
     for words, name in KEY_ROWS:
         row = rows[name]
         found = values.get(name, {})
@@ -521,13 +521,13 @@ def generate(run, name, droop_log=DROOP_LOG, noise_log=NOISE_LOG, gds=GDS, sheet
 
     width, height = gds_size_um(gds)
     blocks = {
-        "key": key_table(spec),
+        "key": key_table(spec, name),
         "run": [f"Run {name}."],
         "results": results.table([("signoff/runquil.toml", spec / "values.csv", None, ""),
                                   ("signoff/rq_narray.toml", narray / "values.csv", "extracted N array alone",
                                    "rq_narray: ")]),
         "figures": corner_table(spec, narray),
-        "droop": droop_table(curves),
+        "droop": ["droop_curve bench run by make datasheet beside run " + name + ".", "", *droop_table(curves)],
         "noise": noise_table(noise_log),
         "area": ["| block | width | height | area |", "|---|---|---|---|",
                  f"| drawn N array (32 cells and two dummies) | {width:.4g} um | {height:.4g} um | "

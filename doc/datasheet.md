@@ -21,9 +21,11 @@ Before each pulse the sequencer refreshes, one cell per 1 MHz clock, 32 PMOS cel
 | discharge time t_dis | 0 | | 255 | us |
 | electrode voltage in a phase (compliance) | 0.5 | | vddh - 0.7 | V |
 
-The figures below are measured. The typical column is the worst value at tt (over its mismatch seeds where a row has them), and the worst column is the worst value over tt, ss_cold and ff_hot. The limits are the specification's.
+The figures below are measured, in the run named in the table's first line. The typical column is the worst value at tt (over its mismatch seeds where a row has them), and the worst column is the worst value over tt, ss_cold and ff_hot. The limits are the specification's.
 
-<!-- key: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->
+<!-- key: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
+Run F, .ci/run on a clean clone of commit bd18bff.
+
 | figure | typ (tt) | worst | limit |
 |---|---|---|---|
 | charge mismatch, whole channel, 1 mA and 20 us phases | 0.09333 | 0.2393 (ff_hot) | at most 1 % |
@@ -116,13 +118,13 @@ In a refresh slot the path is set at the rising clock edge. The sampling switch 
 
 Each figure below names its run. The netlist is the schematic of every block with the capacitance-only extraction of the drawn N array wherever a bench holds the array, unless the table says otherwise.
 
-<!-- run: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->
+<!-- run: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
 Run F, .ci/run on a clean clone of commit bd18bff.
 <!-- end of run -->
 
 The table gives each row's worst figure at each corner, with mismatch samples and the 85 C runs folded into their corner. An empty cell is a row not measured at that corner, or a part not built yet.
 
-<!-- results: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->
+<!-- results: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
 | function_tt | at most 5 % | 0.2539 |  |  | schematic, extracted N array |
@@ -152,7 +154,7 @@ The table gives each row's worst figure at each corner, with mismatch samples an
 
 The same run gives these figures at each corner, several of them printed by the benches without a row of their own.
 
-<!-- figures: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->
+<!-- figures: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
 | figure | bench | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
 | cathodic, anodic mean current (mA) | channel | 0.99746, 0.99839 | 0.9974, 0.99871 | 0.99647, 0.99886 | schematic with the extracted N array |
@@ -173,7 +175,7 @@ The same run gives these figures at each corner, several of them printed by the 
 
 ## Curves
 
-Every plot is made by `make datasheet` from the run named above, except the droop curve, which comes from its own bench, and names its run and netlist in its title.
+`make datasheet` draws every plot from the run named above, except the droop curve, which comes from its own bench run at the same time. Each plot names its run and netlist in its title.
 
 ### One frame
 
@@ -197,9 +199,11 @@ The unit current and its integral non-linearity against the end-point line, in m
 
 ![Held current against hold time](plots/droop_85c.png)
 
-The droop_curve bench refreshes cell 0 of the extracted N array and one P memory cell (rq_pcore, schematic, with its controls driven at vddh level in place of its level shifters) from a 31.25 uA bench reference, and reads each held current at ten hold times at tt and 85 C, nominal devices. A read selects the cell for 1.5 to 2 us with its drain held as in delivery. The hold time runs from the opening of the sampling switch. The lone P cell has no other switches on its sampling bus, so its droop is about half of P_0's in the pair bench, and both are three orders below the N cell's. The row itself (droop_85c) is judged by the pair and narray benches at every corner.
+The droop_curve bench refreshes cell 0 of the extracted N array and one P memory cell (rq_pcore, schematic, with its controls driven at vddh level in place of its level shifters) from a 31.25 uA bench reference, and reads each held current at ten hold times at tt and 85 C, nominal devices. A read selects the cell for 1.5 to 2 us with its drain held as in delivery. The hold time runs from the opening of the sampling switch. The lone P cell has no other switches on its sampling bus, so its droop can differ from P_0's in the pair bench, and both stay about two orders below the N cell's. The row itself (droop_85c) is judged by the pair and narray benches at every corner.
 
-<!-- droop: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->
+<!-- droop: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
+droop_curve bench run by make datasheet beside run F, .ci/run on a clean clone of commit bd18bff.
+
 | read | N cell 0: hold (us) | change (%) | P cell: hold (us) | change (%) |
 |---|---|---|---|---|
 | 1 | 1.1 | +0.0000 | 2.4 | +0.0000 |
@@ -230,15 +234,15 @@ The pair bench runs one cell pair through the real output stage, once refreshed 
 
 The model bench runs the real-number model through 1000 pulses with the discharge switch disabled and writes the electrode voltage after each pulse.
 
-<!-- residual: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->
+<!-- residual: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
 Run F, .ci/run on a clean clone of commit bd18bff holds no model runs, so the residual curve is not drawn.
 <!-- end of residual -->
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate from `.noise` and no transient figure of this datasheet contains noise. The noise bench holds one N cell (the schematic cell, the same devices as the drawn one) at 31.25 uA in two states. While sampling, the cell is diode-connected around its cascode through its closed sampling switch, and the output noise on the hold node integrated over the loop's whole band is the noise that the switch freezes when it opens. Multiplied by the memory device's gm/I it gives the error of the held current in one refresh. In delivery, with the switch open and the gate held, the bench reads the noise of the current that the cell delivers through its cascode. The booster and the reference are noiseless stand-ins, and iso_n is left out of the sampling loop because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. Cells are taken as independent, so 32 cells give the one-cell figure divided by the square root of 32. Each N cell samples T just after T was itself sampled, so an N cell's held current carries T's sampled noise as well as its own, about the square root of 2 times the one-cell figure. Below a few kilohertz the refresh removes most of the memory device's flicker noise, because the cell is sampled again before every pulse.
+ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate from `.noise` and no transient figure of this datasheet contains noise. The noise bench holds one N cell (the schematic cell, the same devices as the drawn one) at 31.25 uA in two states. While sampling, the cell is diode-connected around its cascode through its closed sampling switch, and the output noise on the hold node integrated over the loop's whole band is the noise that the switch freezes when it opens. Multiplied by the memory device's gm/I it gives the error of the held current in one refresh. In delivery, with the switch open and the gate held, the bench reads the noise of the current that the cell delivers through its cascode. The booster and the reference are noiseless stand-ins, and iso_n is left out of the sampling loop because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. Cells are taken as independent, so 32 cells give the one-cell figure divided by the square root of 32. Each N cell samples T just after T was itself sampled, so an N cell's held current carries T's sampled noise as well as its own, about the square root of 2 times the one-cell figure. The refresh is expected to remove most of the memory device's flicker noise below a few kilohertz, because the cell is sampled again before every pulse, but no analysis here shows it.
 
-<!-- noise: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->
+<!-- noise: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
 | estimate (noise bench run by make datasheet, tt, 27 C, schematic N cell, nominal devices) | value |
 |---|---|
 | gm/I of the memory device, from a 1 % step of the sampled current | 12.1 1/V |
@@ -255,7 +259,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 Only the N array is drawn. Its size is the bounding box of `build/layout/rq_narray.gds`, which `make layout` writes.
 
-<!-- area: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->
+<!-- area: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
 | block | width | height | area |
 |---|---|---|---|
 | drawn N array (32 cells and two dummies) | 884 um | 76 um | 0.0672 mm2 |
@@ -265,11 +269,11 @@ The other blocks are schematics with estimated wire loads, and their area is not
 
 ## Idle current
 
-The supply current between pulses is the current from vdd and vddh together over the last 3 us of the channel bench, after the frame, with the discharge switch held on and the IDAC off. It is the idle_current row at tt, and the table of figures gives it at every corner. The limit of 120 uA holds at tt.
+The supply current between pulses is the current from vdd and vddh together over the last 3 us of the channel bench, after the frame, with the discharge switch held on and the IDAC off. It is the idle_current row, which is judged at tt alone against 120 uA, and the table of figures gives it at every corner.
 
 ## Not covered
 
-<!-- open: written by python3 -m runquil.datasheet from the run named above; edit that, not this -->
+<!-- open: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
 - Rows without a figure in run F, .ci/run on a clean clone of commit bd18bff: qmis_model_100us, model_agrees, seq_bench, seq_reset, flow_setup, flow_hold, flow_violations.
 - Rows missed in run F, .ci/run on a clean clone of commit bd18bff: overstress at ff_hot (340, at most 0), comp_overstress at ff_hot (338, at most 0), startup_overstress at ff_hot (344, at most 0).
 <!-- end of open -->
