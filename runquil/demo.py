@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "runquil.sim.channel" / "spec" / "channel" / "tt"
+SIGNOFF_RUN = ROOT / "build" / "signoff" / "runquil" / "spec" / "channel" / "tt"
 PLOT = ROOT / "doc" / "plots" / "channel_tt.png"
 TITLE = "One frame at tt: 96 refresh slots, then 1 mA for 20 us each way (schematic, extracted N array)"
 POLL_S = 15
@@ -76,7 +77,7 @@ def progress(cpu, expected):
 
 def main():
     csv = RUN / "electrode.csv"
-    expected = last_analysis_s(RUN / "main.log")
+    expected = last_analysis_s(RUN / "main.log") or last_analysis_s(SIGNOFF_RUN / "main.log")
     csv.unlink(missing_ok=True)
     # ngspice's own progress lines are off in the sign-off's start-up file, so the
     # run's CPU time is shown against the last run's instead
