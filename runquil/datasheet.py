@@ -120,7 +120,7 @@ def train(path):
         raise SheetError(f"{path}: a header and two or more pulses expected")
     rows = []
     for line in lines[1:]:
-        words = [word.strip() for word in line.split(",")]
+        words = [word for word in re.split(r"[,\s]+", line.strip()) if word]
         try:
             pulse, volts = int(words[0]), float(words[1])
         except (ValueError, IndexError):
@@ -337,7 +337,7 @@ def plot_residual(trains, run):
     colors = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
     labelled = set()
     for name, (pulses, volts) in trains.items():
-        corner = next((corner for corner in CORNERS if name == corner or name.startswith(corner + "_")), None)
+        corner = run_corner(name)
         label = corner if corner not in labelled else None
         labelled.add(corner)
         panel.plot(pulses, volts, lw=0.7, color=colors.get(corner, "0.4"), label=label)
@@ -489,13 +489,22 @@ def droop_table(curves):
     return lines
 
 
+def run_corner(name):
+    return next((corner for corner in CORNERS if name == corner or name.startswith(corner + "_")), None)
+
+
 def residual_lines(trains, run):
     if not trains:
         return [f"Run {run} holds no model runs, so the residual curve is not drawn."]
     lines = ["![Residual electrode voltage](plots/residual.png)", "",
-             "| model run | pulses | residual after the last pulse (mV) |", "|---|---|---|"]
-    for name, (pulses, volts) in trains.items():
-        lines.append(f"| {name} | {pulses[-1]} | {volts[-1]:.4g} |")
+             "| corner | model runs | pulses | residual after the last pulse, range over the runs (mV) |",
+             "|---|---|---|---|"]
+    for corner in CORNERS:
+        found = [(pulses[-1], volts[-1]) for name, (pulses, volts) in trains.items() if run_corner(name) == corner]
+        if found:
+            last = [value for _, value in found]
+            lines.append(f"| {corner} | {len(found)} | {min(count for count, _ in found)} | "
+                         f"{min(last):.4g} to {max(last):.4g} |")
     return lines
 
 
@@ -518,6 +527,8 @@ def generate(run, name, droop_log=DROOP_LOG, noise_log=NOISE_LOG, gds=GDS, sheet
     plot_droop(curves, "droop_curve bench run by make datasheet, N cell on the extracted array, P cell schematic, nominal")
     if trains:
         plot_residual(trains, name)
+    else:
+        (PLOTS / "residual.png").unlink(missing_ok=True)
 
     width, height = gds_size_um(gds)
     blocks = {

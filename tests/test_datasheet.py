@@ -66,12 +66,20 @@ def test_droop_curve_garbled_or_incomplete_fails(text):
         datasheet.droop_curve(text)
 
 
+def test_train_takes_spaces_as_well_as_commas(tmp_path):
+    path = tmp_path / "train.csv"
+    path.write_text("pulse v_elec_mv\n1 0.5\n2   -0.25\n")
+    pulses, volts = datasheet.train(path)
+    assert pulses.tolist() == [1, 2] and volts.tolist() == [0.5, -0.25]
+
+
 def test_train_reads_the_hand_made_model_file():
     pulses, volts = datasheet.train(CASES / "model_train.csv")
     assert pulses.tolist() == [1, 2, 3, 4, 5]
     assert volts[-1] == pytest.approx(0.058)
-    lines = datasheet.residual_lines({"tt_sample_1": (pulses, volts)}, "X")
-    assert lines[-1] == "| tt_sample_1 | 5 | 0.058 |"
+    lines = datasheet.residual_lines({"tt_sample_1": (pulses, volts), "tt_sample_2": (pulses, -volts),
+                                      "ff_hot_sample_1": (pulses, 2 * volts)}, "X")
+    assert lines[-2:] == ["| tt | 2 | 5 | -0.058 to 0.058 |", "| ff_hot | 1 | 5 | 0.116 to 0.116 |"]
 
 
 @pytest.mark.parametrize("text", ["pulse,v_elec_mv\n1,0.1\n", "pulse,v_elec_mv\n1,0.1\n2,abc\n",
