@@ -94,14 +94,15 @@ Every input pin is captured when trig is taken, and trig is ignored until the fr
 
 The channel is specified from 1.62 to 1.98 V on vdd, 4.5 to 5.5 V on vddh and 0 to 85 C. The clock comes from the chip at 1 MHz, and ibias must carry 5 uA into the pin before a frame starts. vmid is driven off-block at vddh/2 and must stay there through the discharge. The electrode seen by the channel is 1 kohm in series with 1 uF, returned to vmid. The supplies may come up in either order with rst_n low: every level shifter wakes with its output low, so every path, select, out gate and the discharge switch start open. This holds for nominal devices with 2 us supply ramps. With mismatch and a 200 us vddh ramp some seeds still wake with an output high (see Not covered).
 
-The sign-off corners are in the table below.
+The sign-off corners are these.
 
 | corner | process | resistors and capacitors | vdd | vddh | temperature |
 |---|---|---|---|---|---|
 | tt | tt | typical | 1.8 V | 5.0 V | 27 C |
 | ss_cold | ss | high | 1.62 V | 4.5 V | 0 C |
 | ff_hot | ff | low | 1.98 V | 5.5 V | 85 C |
- The droop row runs at 85 C at each of the three corners.
+
+The droop row runs at 85 C at each of the three corners.
 
 ## Frame and timing
 
