@@ -7,11 +7,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 all: rtl netlists layout
 
-rtl: $(BUILD)/rtl/rq_seq.vvp
+rtl: $(BUILD)/rtl/rq_seq.vvp $(BUILD)/rtl/model_frame.vvp
 
 $(BUILD)/rtl/rq_seq.vvp: rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s rq_seq_cosim -o $@ $^
+
+$(BUILD)/rtl/model_frame.vvp: benches/model_frame.sv model/rq_channel_rnm.sv rtl/rq_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s model_frame -o $@ $^
 
 netlists: cells/rq_channel.spice sim/rq_seq_bridge.spice
 
