@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from . import deck, gen, netlist, overstress, raw
+from . import deck, gen, model, netlist, overstress, raw
 from .measure import MeasureError, amplitude_error_pct, charge, mismatch_pct
 
 CELLS = 32
@@ -195,6 +195,11 @@ def main(argv):
         nodes = raw.read(env["folder"] / "nodes.raw")
         if mode == "channel":
             found, findings = channel_figures(waves, nodes, devices)
+            # the model at the frame's own pins, its parameters from the pair deck at this corner
+            pins = {"n_cat": CELLS - 1, "n_ano": CELLS - 1, "t_phase": PHASE_US, "t_gap": GAP_US,
+                    "t_dis": DIS_US, "dis_en": 1, "cat_first": 1, "trim": TRIM}
+            agree, modelled, measured = model.agreement(env, pins, found["q_cat_nc"], found["q_ano_nc"])
+            found.update(agree_pp=agree, model_qmis_signed_pct=modelled, qmis_signed_pct=measured)
         else:
             found, findings = comp_figures(waves, len(frame_starts(mode)), nodes, devices)
     except (MeasureError, netlist.NetlistError, overstress.OverstressError, raw.RawError) as error:
