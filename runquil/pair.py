@@ -53,7 +53,7 @@ def n_refresh(cell, also=(), **extra):
 
 
 def path(side):
-    return {"n": ("n_on", "sel_n0"), "p": ("p_on", "sel_p0"), "t": ("p_on", "sel_p32")}[side]
+    return ("n_on", "sel_n0") if side == "n" else ("p_on", "sel_p0")
 
 
 def read(side, mark, idac=False):
@@ -96,15 +96,14 @@ def schedule():
     slots += dump("p", 1, mark="tail") + read("p", "p_late")
     slots += compliance("p", "p_comp")
 
-    # N_0 late read, HOLD_S after its switch opened. P_0 stays on the dump until then.
-    # T's own read comes last, where it moves no other figure; it splits the transfer
-    # step into T's error and N_0's for the model.
+    # N_0 late read, HOLD_S after its switch opened. P_0 stays on the dump until then and
+    # the run ends with the N compliance read, since nothing after these reads is measured.
     starts = times(slots)[0]
     found = {one.mark: start for start, one in zip(starts, slots) if one.mark}
     n_open = found["n_sample"] + 0.5e-6
     wait = int(round((n_open + HOLD_S - 1e-6 - times(slots)[1]) / 1e-6))
     slots += dump("p", max(wait, 1))
-    return slots + read("n", "n_late") + compliance("n", "n_comp") + read("t", "t_late")
+    return slots + read("n", "n_late") + compliance("n", "n_comp")
 
 
 def settle_schedule():
@@ -236,7 +235,7 @@ def figures(waves, slots):
         return abs(average(time, waves["dac"], start + window - 120e-9, start + window - 20e-9))
 
     held = {mark: abs(second_half(mark, "dump")) for mark in
-            ("n_mirror", "p_mirror", "n_early", "p_early", "n_late", "p_late", "t_late")}
+            ("n_mirror", "p_mirror", "n_early", "p_early", "n_late", "p_late")}
     comp = {mark: abs(second_half(mark, "into")) for mark in ("p_comp", "n_comp")}
     middle = found["gap"][0] + GAP_SLOTS * 1e-6 / 2
     q_cat = charge(time, -waves["into"], found["cat"][0] - 0.5e-6, middle)
@@ -255,7 +254,6 @@ def figures(waves, slots):
         "v_p0_dump_v": [second_half("p_late", "nout")], "v_n0_dump_v": [second_half("n_late", "nout")],
         "i_p0_comp_ua": [comp["p_comp"] * ua], "v_p0_comp_v": [second_half("p_comp", "elec")],
         "i_n0_comp_ua": [comp["n_comp"] * ua], "v_n0_comp_v": [second_half("n_comp", "elec")],
-        "i_t_late_ua": [held["t_late"] * ua], "v_t_dump_v": [second_half("t_late", "nout")],
     }
 
 

@@ -39,7 +39,7 @@ def synthetic(currents, q_cat=3.125e-9, q_ano=3.1e-9, dac=31.3e-6, step=20e-9):
 
 READS = {"n_mirror": 36e-6, "p_mirror": 30e-6, "n_early": UNIT * (1 + 40e-6),
          "p_early": UNIT * (1 - 20e-6), "n_late": UNIT * (1 + 40e-6) * 0.99, "p_late": UNIT * (1 - 20e-6) * 1.002,
-         "n_comp": UNIT * 0.999, "p_comp": UNIT * 1.0005, "t_late": UNIT * (1 - 30e-6)}
+         "n_comp": UNIT * 0.999, "p_comp": UNIT * 1.0005}
 
 
 def test_figures_of_known_currents():
@@ -57,8 +57,6 @@ def test_figures_of_known_currents():
     assert found["v_n0_comp_v"] == pytest.approx([0.47]) and found["v_p0_comp_v"] == pytest.approx([4.33])
     assert found["i_dac_p0_ua"] == pytest.approx([31.3], rel=1e-6)
     assert found["i_dac_t_ua"] == pytest.approx([31.3], rel=1e-6)
-    assert found["i_t_late_ua"] == pytest.approx([READS["t_late"] * 1e6], rel=1e-6)
-    assert found["v_t_dump_v"] == pytest.approx([2.5])
 
 
 def test_droop_in_either_direction():
@@ -100,8 +98,7 @@ def test_schedule_holds_n0_for_the_frame():
     assert read - opened == pytest.approx(pair.HOLD_S, abs=1e-6)
     assert found["p_sample"][2] == pytest.approx(0.5e-6)
     assert found["ano"][0] - found["cat"][0] == pytest.approx((pair.PHASE_SLOTS + pair.GAP_SLOTS) * 1e-6)
-    assert found["t_late"][0] == pytest.approx(found["n_comp"][0] + found["n_comp"][1] + 1e-6)
-    assert end == pytest.approx(found["t_late"][0] + found["t_late"][1])
+    assert end == pytest.approx(found["n_comp"][0] + found["n_comp"][1])
 
 
 def test_electrode_return_moves_only_around_the_compliance_reads():
@@ -121,7 +118,7 @@ def test_electrode_return_moves_only_around_the_compliance_reads():
         start, length, _ = found[mark]
         assert level(start) == 0 and level(start + length) == 0
     assert level(found["p_comp"][0] + 3e-6) == 0 and level(found["n_late"][0] - 1.5e-6) == 0
-    assert level(found["t_late"][0]) == 0 and level(end) == 0
+    assert level(end) == pytest.approx(0.5 - 2.5)
 
 
 CORE = """.subckt rq_pcore xp sbus sel_low smp_low smp_high vddh vss
