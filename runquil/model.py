@@ -8,6 +8,7 @@ import sys
 
 from . import deck, pair
 from .measure import MeasureError, mismatch_pct
+from .pair import compliance, dump, marks, n_refresh, p_refresh, read, slot
 
 VVP = deck.ROOT / "build" / "rtl" / "model_frame.vvp"
 
@@ -44,15 +45,80 @@ def number(found, name):
     return value
 
 
+def t_read(mark):
+    """T's path on the dump for two slots, as pair.read does for P_0 and N_0."""
+    return [slot("p_on", "sel_p32", "dump_en"), slot("p_on", "sel_p32", "dump_en", mark=mark)]
+
+
+def schedule():
+    """The pair deck's refresh of P_0, T and N_0 and its reads, without the plain mirrors and the
+    two phases, which the model does not read.
+
+    Each hold is read early and again HOLD_S after its switch opened, each late read is followed
+    by its compliance read, and T's held current is read last.
+    """
+    slots = [slot()] * int(round(deck.POWER_UP_S / 1e-6))
+    slots += [p_refresh(0, mark="p_sample")] + read("p", "p_early") + dump("p", 29)
+    slots += [p_refresh(32, mark="t_sample"), n_refresh(0, mark="n_sample")] + read("n", "n_early")
+
+    def wait(opened_mark):
+        found, end = marks(slots)
+        start, _, window = found[opened_mark]
+        return max(int(round((start + window + pair.HOLD_S - 1e-6 - end) / 1e-6)), 1)
+
+    slots += dump("n", wait("p_sample"))
+    slots += read("p", "p_late") + compliance("p", "p_comp")
+    slots += dump("p", wait("n_sample"))
+    return slots + read("n", "n_late") + compliance("n", "n_comp") + t_read("t_late")
+
+
+def reads(waves, slots):
+    """The currents and voltages of the model's deck, in the pair bench's units."""
+    found, end = marks(slots)
+    time = waves.get("time")
+    need = {"dump": "i(vmid)", "into": "i(vielec)", "dac": "i(vidac)", "nout": "v(nout)", "elec": "v(elec)"}
+    missing = [name for name in need.values() if name not in waves]
+    if time is None or missing:
+        raise MeasureError(f"the run lacks {', '.join(missing) or 'time'}")
+    if time[-1] < end - 1e-9:
+        raise MeasureError(f"the run stops at {time[-1]:g} s, before the schedule's end at {end:g} s")
+    waves = {key: waves[name] for key, name in need.items()}
+
+    def second_half(mark, wave):
+        start, length, _ = found[mark]
+        return pair.average(time, waves[wave], start + length / 2 + 50e-9, start + length - 20e-9)
+
+    def sampled(mark):
+        start, _, window = found[mark]
+        return abs(pair.average(time, waves["dac"], start + window - 120e-9, start + window - 20e-9))
+
+    ua = 1e6
+    held = {mark: abs(second_half(mark, "dump")) * ua for mark in ("p_early", "p_late", "n_early", "n_late", "t_late")}
+    return {
+        "i_dac_p0_ua": [sampled("p_sample") * ua], "i_dac_t_ua": [sampled("t_sample") * ua],
+        "i_p0_early_ua": [held["p_early"]], "i_p0_late_ua": [held["p_late"]],
+        "i_n0_early_ua": [held["n_early"]], "i_n0_late_ua": [held["n_late"]], "i_t_late_ua": [held["t_late"]],
+        "v_p0_dump_v": [second_half("p_late", "nout")], "v_n0_dump_v": [second_half("n_late", "nout")],
+        "v_t_dump_v": [second_half("t_late", "nout")],
+        "i_p0_comp_ua": [abs(second_half("p_comp", "into")) * ua], "v_p0_comp_v": [second_half("p_comp", "elec")],
+        "i_n0_comp_ua": [abs(second_half("n_comp", "into")) * ua], "v_n0_comp_v": [second_half("n_comp", "elec")],
+    }
+
+
+def run_deck(env, name="model"):
+    slots = schedule()
+    return reads(deck.simulate(env["folder"], name, pair.lines(env, slots, name), env["corner"]), slots)
+
+
 def instants():
-    """Instants of the pair deck's reads and switch openings, in s from the start of the run.
+    """Instants of the deck's reads and switch openings, in s from the start of the run.
 
     A read averages the second half of its slot, from 50 ns after the middle to 20 ns
     before the end, so it stands for the middle of that window.
     """
-    found, _ = pair.marks(pair.schedule())
+    found, _ = marks(schedule())
 
-    def read(mark):
+    def read_at(mark):
         start, length, _ = found[mark]
         return start + 0.75 * length + 15e-9
 
@@ -62,7 +128,7 @@ def instants():
 
     return {
         "p_open": opened("p_sample"), "t_open": opened("t_sample"), "n_open": opened("n_sample"),
-        **{mark: read(mark) for mark in ("p_early", "p_late", "p_comp", "n_early", "n_late", "n_comp", "t_late")},
+        **{mark: read_at(mark) for mark in ("p_early", "p_late", "p_comp", "n_early", "n_late", "n_comp", "t_late")},
     }
 
 
@@ -183,10 +249,10 @@ def signed_mismatch_pct(q_cat, q_ano):
     return 100.0 * (q_cat - q_ano) / (0.5 * (q_cat + q_ano))
 
 
-def agreement(env, pins, q_cat, q_ano, name="pair"):
-    """The model at the channel's pins, its parameters from the pair deck of the same run folder and
-    corner, against the channel's own signed mismatch; returns agree_pp and the two mismatches."""
-    params = extract(pair.run(env, name), env["vddh"])
+def agreement(env, pins, q_cat, q_ano, name="model"):
+    """The model at the channel's pins, its parameters from the model's deck in the same run folder
+    and corner, against the channel's own signed mismatch; returns agree_pp and the two mismatches."""
+    params = extract(run_deck(env, name), env["vddh"])
     result = simulate(params, pins)
     model = signed_mismatch_pct(result["q_cat"], result["q_ano"])
     channel = signed_mismatch_pct(abs(q_cat), abs(q_ano))
@@ -199,7 +265,7 @@ def main(argv):
         raise SystemExit("usage: python3 -m runquil.model")
     env = deck.environment()
     try:
-        params = extract(pair.run(env, "pair"), env["vddh"])
+        params = extract(run_deck(env), env["vddh"])
         frame = simulate(params, FRAME)
         train = simulate(params, TRAIN, TRAIN_PULSES)
     except MeasureError as error:

@@ -204,3 +204,67 @@ def test_signed_mismatch_in_both_orders():
     with pytest.raises(MeasureError):
         model.signed_mismatch_pct(0.0, 0.0)
     assert math.isfinite(model.signed_mismatch_pct(1.0, 1.0))
+
+
+def test_schedule_reads_each_hold_over_the_frame():
+    when = model.instants()
+    for side in "pn":
+        assert when[f"{side}_late"] - when[f"{side}_open"] == pytest.approx(307.265e-6, abs=1e-9)
+        assert when[f"{side}_comp"] - when[f"{side}_late"] == pytest.approx(2e-6)
+    assert when["n_open"] - when["t_open"] == pytest.approx(1e-6)
+    last = model.schedule()[-1]
+    assert last.mark == "t_late" and {"p_on", "sel_p32", "dump_en"} == set(last.high)
+    assert "mirror" not in " ".join(one.mark for one in model.schedule())
+
+
+def synthetic_waves(values, step=20e-9):
+    """Waves of the model's deck carrying the given reads, zero or 2.5 V elsewhere."""
+    import numpy as np
+
+    slots = model.schedule()
+    found, end = model.marks(slots)
+    time = np.arange(0, end + step, step)
+    dump, into, idac = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    nout, elec = np.full_like(time, 2.5), np.full_like(time, 2.5)
+    for mark, value in values.items():
+        start, length, window = found[mark]
+        inside = (time >= start) & (time <= start + length)
+        if mark.endswith("sample"):
+            idac[(time >= start) & (time <= start + window)] = value
+        elif mark.endswith("comp"):
+            into[inside] = -value if mark.startswith("n") else value
+            elec[inside] = 0.47 if mark.startswith("n") else 4.33
+        else:
+            dump[inside] = value
+            nout[inside] = 2.51 if mark.startswith("t") else 2.5
+    return {"time": time, "i(vmid)": -dump, "i(vielec)": into, "i(vidac)": idac, "v(nout)": nout, "v(elec)": elec}, slots
+
+
+WAVE_VALUES = {"p_sample": 31.3e-6, "t_sample": 31.2e-6, "p_early": 31.0e-6, "p_late": 31.1e-6, "n_early": 30.9e-6,
+               "n_late": 30.5e-6, "t_late": 31.15e-6, "p_comp": 30.8e-6, "n_comp": 30.7e-6}
+
+
+def test_reads_of_known_waves():
+    found = model.reads(*synthetic_waves(WAVE_VALUES))
+    for name, mark in (("i_dac_p0_ua", "p_sample"), ("i_dac_t_ua", "t_sample"), ("i_p0_early_ua", "p_early"),
+                       ("i_p0_late_ua", "p_late"), ("i_n0_early_ua", "n_early"), ("i_n0_late_ua", "n_late"),
+                       ("i_t_late_ua", "t_late"), ("i_p0_comp_ua", "p_comp"), ("i_n0_comp_ua", "n_comp")):
+        assert found[name] == pytest.approx([WAVE_VALUES[mark] * 1e6], rel=1e-6), name
+    assert found["v_t_dump_v"] == pytest.approx([2.51]) and found["v_p0_dump_v"] == pytest.approx([2.5])
+    assert found["v_n0_comp_v"] == pytest.approx([0.47]) and found["v_p0_comp_v"] == pytest.approx([4.33])
+    model.extract(found, VDDH)
+
+
+@pytest.mark.parametrize("vector", ["i(vmid)", "i(vidac)", "v(elec)", "time"])
+def test_reads_without_a_vector_fail(vector):
+    waves, slots = synthetic_waves(WAVE_VALUES)
+    del waves[vector]
+    with pytest.raises(MeasureError):
+        model.reads(waves, slots)
+
+
+def test_reads_of_a_short_run_fail():
+    waves, slots = synthetic_waves(WAVE_VALUES)
+    keep = waves["time"] < waves["time"][-1] - 5e-6
+    with pytest.raises(MeasureError, match="stops"):
+        model.reads({name: values[keep] for name, values in waves.items()}, slots)
