@@ -112,8 +112,12 @@ with the capacitance-only extraction of the drawn N array. What was read only in
      - serious
      - The model takes T's error as one term common to all N cells, and only
        P_0's and N_0's errors as spread.
-     - the model is not built yet; the rule stands in its pending entry
-     - not built
+     - the model bench's extraction (runquil/model.py) and tests/test_model.py,
+       which split T's error from N_0's in either order and check that e_t
+       alone moves the model's mismatch in full
+     - T's error is read on the dump at the end of the model's deck and
+       enters every N cell in full: e_t from -0.12 to -0.01% at tt, seeds 1
+       to 3 (model bench, commit 1751895)
    * - R3
      - Booster phase margin judged at 1 mA alone, while one cell lowers the
        cascode's gm about seven times against the same capacitance on xn.

@@ -153,6 +153,40 @@ Wire resistance moves the held N current by 13 ppm at most. The larger shift at 
 
 Every block works at every crossing, and every row that these benches carry is met except startup_overstress at the three crossings with vddh at 5.5 V. There the count has the same cause as at ff_hot (see the table of results and `signoff/pending`): every thick-oxide gate driven rail to rail sits exactly on its 5.5 V rating, and the couplings of the supply ramps and switching edges hold some of them a few microvolts to a few millivolts past it for more than 10 ns. At 4.5 V no device is counted. The case is listed with the row rather than kept as a row of its own, since the sign-off's ff_hot corner already carries it.
 
+## Real-number model
+
+`model/rq_channel_rnm.sv` is a real-number SystemVerilog model of the channel, driven by the real sequencer `rtl/rq_seq.sv` in Icarus. Its inputs are the sequencer's outputs. A cell samples while its smp line is high and holds from the falling edge: a P cell and T take the IDAC's unit current (23.75 uA + 0.5 uA per trim code), and an N cell takes what T delivers at that instant. While the output gate is closed, each selected cell of the phase's side delivers
+
+    I = Iu (1 + e) (1 - k t) (1 + g (V_elec - vmid))
+
+where t is the time since its own switch opened. The electrode is 1 kohm in series with 1 uF to vmid, and the discharge switch ties it to vmid through r_dis. The model integrates only while current flows or the switch discharges, in steps of at most 10 us, each solved exactly for a current that is linear in time, so a 1000-pulse train at 100 us phases (309,000 clock cycles) runs in about 5 s of vvp, most of it the sequencer's own logic.
+
+| parameter | meaning | taken from |
+|---|---|---|
+| e_p | error of every P cell against the IDAC current it sampled | P_0's early read on the dump against the IDAC's current in its sampling window |
+| e_t | error of T against the IDAC current it sampled, common to every N cell | T's read on the dump at the end of the deck, its droop taken out with k_p |
+| e_n | error of every N cell against T's current when it sampled | N_0's early read against T's held current at N_0's sampling instant |
+| k_p, k_n | droop, relative per second of hold | each cell's early read and its read 307 us after its switch opened |
+| g_p, g_n | output conductance, relative per volt of electrode distance from vmid | each cell's read at its end of compliance (vddh - 0.7 V, 0.5 V) against its late read on the dump |
+| r_dis | discharge switch (ohm) | 200, an estimate from the switch's size; no row reads it |
+
+Every held current is taken back to the instant its switch opened and to the electrode at vmid before it is compared. One run of the deck gives one P cell, T and one N cell, so e_p and e_n are applied to every cell of their side and no error is averaged over cells. T's error is one term common to all 32 N cells, and only P_0's and N_0's errors are cell spread. The IDAC's own error is common to both sides and is left out. An ideal channel (every parameter zero) delivers exactly n x Iu x t_phase in each phase.
+
+The deck (`runquil/model.py`) is the pair bench's refresh of P_0, T and N_0 and its reads, run through the same netlist and options, without the plain mirrors and the two phases, which the model does not read, and with a read of T's hold at the end. It takes 6,152 Newton iterations at tt against the pair deck's 8,643. Against the model's parameters taken from the whole pair deck (with the same read of T added) at tt, nominal devices, the cut moved e_p, e_t and e_n by 0.010, 0.003 and 0.007 points and qmis_pct from 0.038 to 0.048%, which is the settling of reltol 1e-3.
+
+The model bench runs the deck at the run's corner and seed, prints the parameters, the charge mismatch of one frame at 1 mA (n_cat = n_ano = 31, trim 15) with 100 us phases and a 10 us gap (qmis_pct, and qmis_signed_pct as cathodic minus anodic over their mean), and the electrode voltage after 1000 such pulses with dis_en low (vres_mv, signed). It writes params.json and train.csv (pulse number and electrode voltage in mV after each pulse) into its run folder. The channel bench runs the same deck and the model at its own pins (20 us phases, 2 us gap, 3 us discharge) and prints agree_pp, the difference between the model's signed mismatch and its own.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model qmis_pct, seeds 1 to 3 (%) | 0.029 to 0.076 | 0.052 to 0.082 | 0.143 to 0.175 |
+| model vres_mv, seeds 1 to 3 | 29 to 76 | -78 to 82 | 143 to 174 |
+| channel agree_pp, nominal (percentage points) | 0.046 | | |
+| CPU of one model run, seed 1 (s) | 16.5 | | 22.7 |
+
+The model figures come from `signoff sim signoff/runquil.toml model --corner C --samples 3` at each corner on commit 1751895 (schematic with the extracted N array), and agree_pp from the channel bench at tt on the same commit (model -0.048%, whole channel -0.093%). The channel bench was not run at ss_cold or ff_hot. The model at the channel's pins, with its parameters from a nominal run of the model's deck at those corners, gives +0.061% at ss_cold and -0.115% at ff_hot, against -0.131% and -0.240% from run E's phase currents, 0.19 and 0.12 points apart. The CPU times are user time of `python3 -m runquil.model` alone, about 10 s of it ngspice at tt, with three to four other simulations on the machine.
+
+The planted circuit fault of the model's row (`tests/faults/ncell_dummy_wrong_phase.patch`) draws each N cell's nfet dummy on the switch's own gate bar. With it, e_n falls by about 1.1 points and qmis_pct is 1.15 and 1.18% at tt (seeds 1 and 2), 0.74 and 0.87% at ss_cold and 1.59 and 1.53% at ff_hot, so the row fails at tt and ff_hot. A fault in the P cells is not seen: T carries it into every N cell (`doc/failures.md`, Real-number model).
+
 ## Use
 
 Three commands set up and run the project, from its root:
@@ -203,6 +237,7 @@ Every pin is captured when trig is taken, and trig is ignored until the frame en
 | startup | command (`python3 -m runquil.startup`) | the whole channel powered up with vddh first and with vdd first, reset held: the charge through the electrode before reset is released, and the overstress scan |
 | pair | command (`python3 -m runquil.pair`) | the calibrate-and-hold run of one cell pair: IDAC to P_0, T and N_0 through the real output stage, 100 us phases, early and late reads of the held currents (both with the IDAC off, each path left on the dump between its read and its next use), plain mirrors, and a read of each cell near its end of compliance; it also prints the currents that a model extracts from |
 | settle | command (`python3 -m runquil.pair settle`) | P_0 and N_0 sampled in the frame's 500 ns window and in a window seven times longer, at chgtol 1e-16 |
+| model | command (`python3 -m runquil.model`) | the model's cut of the calibrate-and-hold deck at the run's corner and seed, the model's parameters taken from it, one frame of the model at 1 mA and 100 us phases, and a 1000-pulse train with the discharge switch disabled |
 | idac | deck benches/idac.sp | all 32 codes in one transient, one code a microsecond, the mean output current over the second half of each |
 | stab | deck benches/stab.sp | the loop broken at each booster's input, at both compliance ends, with one cell and with 32 cells; the idle cells keep their sampling switches closed, so their hold gates sit at the reference gate as after a refresh |
 | narray | deck benches/narray.sp | the extracted N array alone: droop of cells 0, 16 and 31 over 307 us at 85 C |

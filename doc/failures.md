@@ -70,9 +70,15 @@ With vddh at 5.5 V (ff_hot, and the crossed corners at the high supplies) every 
 
 None was kept, since none lowered the counts without moving another figure or breaking the wake, and none was run against the other rows. The count cannot reach zero in this architecture. Every one of the 338 devices counted in the channel bench at ff_hot has a counted excursion of 1 mV or less, and 332 of them one of 10 uV or less. 233 of the P array's 297 counted devices have counted excursions in 30 or more of the 96 refresh slots: xp's booster transient lifts the unselected select gates 2.1 mV above vddh for 39 ns whenever the selected cell changes, and sbus_p settling with the sampled gate lifts the off sampling-switch gates 0.06 mV for 32 ns. The start-up bench's largest group, the P array's shifters with vddh first, is the vdd ramp coupling through the cascodes' gates, 10 to 20 uV for up to 490 ns. A node held on a rail by a transistor moves past it by that transistor's resistance times any current coupled into it, so a stiffer node only scales such excursions. Meeting the rows at 5.5 V needs gate levels held inside the rails by a stiff, biased rail that every shifter and driver shares, which means new ports on rq_parray and rq_pcell and new checks of the P sampling switch's drive and of the shifters' flip at ss_cold. The rows stay open with these figures.
 
+## Real-number model
+
+- **Model train too slow in Icarus.** The first model took 42 s of vvp for the 1000-pulse train at 100 us phases, against 3.2 to 4.5 s for the sequencer alone. It integrated the electrode in 1 us steps with a wake-up at each, used automatic tasks, and one process watched the whole smp vectors, so every sampling edge cost a scan of the bits. The tasks are now static, each step of up to 10 us is solved exactly for a current that is linear in time, each sampling line has its own process, and the sums of the selected cells are formed only when the output gate closes. The train takes 5.0 s, and its final electrode voltage moved by about 1e-9 relative.
+- **Planted fault in the P cells cancelled by T.** The P cell's dummy driven by the switch's own gate line moved e_p from -0.19% to -3.78% and T's e_t from -0.09% to -3.69% (model bench at tt, nominal devices, on the whole pair deck), and qmis_pct from 0.038% to 0.036%. T carries every error that it shares with the P cells into each N cell, so the charges of both phases move together and the model, like the channel, shows nothing. The model's fault is planted in the drawn N cells instead (the nfet dummy on the switch's gate bar), which moves only e_n: qmis_pct 1.15% at tt, seed 1, against 0.029% without it.
+
 ## Open
 
 - **Wake with a slow vddh ramp.** The ls bench now wakes a shifter with vdd down and 40 fF on outb, at a 2 us and a 200 us vddh ramp. Nominal devices wake with out low at every corner. With eight mismatch seeds and the 200 us ramp, two seeds at tt end with out high (4.34 and 4.41 V), and three at ff_hot take out to 4.4 to 4.6 V late in the ramp before it falls back, while every seed wakes cleanly at 2 us and at ss_cold. The whole-channel start-up bench ramps in 2 us only. These runs used the sign-off's ngspice settings. A plain ngspice run of the same deck woke cleanly, so the outcome also depends on the simulator's compatibility mode, and the sign-off's settings are the ones that count.
 - **IDAC edges at ff_hot.** Sub-nanosecond Miller kicks still put up to 2.006 V across a few thin IDAC devices for 0.34 ns (turn-on bench). The IDAC's own shifter output ls, which drives thick gates at vddh, is pushed up to 27.5 mV above 5.5 V for up to 57 ns as the output cascodes' channels rise under it (channel bench at ff_hot in run A of the README; 28 mV for 57 ns in run E).
 - **Settling with mismatch.** Runs at the default chgtol gave 260 to 410 ppm of settling error over the ff_hot seeds, which were not run again at chgtol=1e-16.
 - **First frame after a power-up with the electrode held.** With elec at vddh/2 while the supplies rise (the old comp bench), sbus_p and the P hold gates are left above vddh, and the first frame's early P cells are sampled short: 6.3% on P_0 in a 3.5 us window at tt in the shortened pair deck. Later frames are not affected. The power-up sequence decides whether this can happen on the chip.
+- **Planted N dummy fault at ss_cold.** The model's fault gives 0.74 and 0.87% at ss_cold with seeds 1 and 2, below the 1% limit, where it gives 1.15 to 1.59% at tt and ff_hot. There the dummy's gate swings 1.62 V rather than 1.8 or 1.98 V, and the fault lowers N_0's error by about 0.8 points, against 1.1 at tt and 1.4 at ff_hot. The row still fails with the fault at tt and ff_hot.
