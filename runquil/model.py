@@ -1,4 +1,4 @@
-"""The model bench: the pair deck, the model's parameters taken from it, and the model's frames."""
+"""The model bench: its cut of the calibrate-and-hold deck, the parameters taken from it, and the model's frames."""
 
 import json
 import math
@@ -19,7 +19,7 @@ TRAIN_PULSES = 1000
 
 PARAMETERS = ("e_p", "e_t", "e_n", "k_p", "k_n", "g_p", "g_n")
 
-# figures of the pair deck that the extraction reads
+# reads of the deck that the extraction uses, named as the pair bench prints them
 READS = ("i_dac_p0_ua", "i_dac_t_ua", "i_p0_early_ua", "i_p0_late_ua", "i_n0_early_ua", "i_n0_late_ua",
          "i_t_late_ua", "i_p0_comp_ua", "i_n0_comp_ua", "v_p0_dump_v", "v_n0_dump_v", "v_t_dump_v",
          "v_p0_comp_v", "v_n0_comp_v")
@@ -31,7 +31,7 @@ LEAST_SWING_V = 0.5
 def number(found, name):
     values = found.get(name)
     if values is None:
-        raise MeasureError(f"the pair deck gave no {name}")
+        raise MeasureError(f"the deck gave no {name}")
     if isinstance(values, (list, tuple)):
         if len(values) != 1:
             raise MeasureError(f"{name} should be one value, not {len(values)}")
