@@ -192,7 +192,7 @@ The planted circuit fault of the model's row (`tests/faults/ncell_dummy_wrong_ph
 Three commands set up and run the project, from its root:
 
 ```
-make all      # the sequencer, the generated netlists and the drawn N array (build/layout/rq_narray.gds)
+make all      # the sequencer, the model's frame bench, the generated netlists and the drawn N array (build/layout/rq_narray.gds)
 make test     # the project's tests (pytest)
 make demo     # the whole channel at tt (about 10 minutes): prints its figures, writes doc/plots/channel_tt.png
 ```
