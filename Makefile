@@ -3,7 +3,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl netlists demo test crossings clean layout layout-png extract-rc
+.PHONY: all rtl netlists demo test crossings clean layout layout-png extract-rc seq flow flow-png
 
 all: rtl netlists layout
 
@@ -35,6 +35,18 @@ $(BUILD)/layout/rq_narray.gds: layout/rq_narray.tcl
 
 layout-png: $(BUILD)/layout/rq_narray.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$(BUILD)/layout/rq_narray.gds -rd png=doc/plots/rq_narray_layout.png
+
+# the sequencer's testbench around the model and its reset test, in Icarus
+seq:
+	$(PYTHON) -m runquil.seq
+
+# the sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) -m runquil.flow
+
+flow-png: flow/render.py
+	test -s $(BUILD)/flow/results/sky130hd/rq_seq/base/6_final.gds || $(MAKE) flow
+	klayout -zz -r flow/render.py -rd gds=$(BUILD)/flow/results/sky130hd/rq_seq/base/6_final.gds -rd png=doc/plots/rq_seq_routed.png
 
 # The pair bench at tt, nominal devices, at 27 C and at 85 C, with the array extracted with
 # wire resistance and without it, and the shift of the held currents and the mismatch.
