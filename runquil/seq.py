@@ -15,8 +15,8 @@ MODEL = "model/rq_channel_rnm.sv"
 
 # testbench, its sources and the figure it must print
 RUNS = {
-    "seq_tb": (["rtl/rq_seq.sv", MODEL, "benches/seq_tb.sv"], "failures"),
     "seq_unknown_tb": (["rtl/rq_seq.sv", "benches/seq_unknown_tb.sv"], "reset_unknown"),
+    "seq_tb": (["rtl/rq_seq.sv", MODEL, "benches/seq_tb.sv"], "failures"),
 }
 
 
