@@ -1,9 +1,7 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench of rq_seq driving the channel model. A reference of the frame, built
-// from the settings that were on the pins when trig was taken, is compared with every output in
-// the high and the low half of every slot. Separate checks follow the order of the edges, the
-// sampling edges, the refresh count and, through the model, the charge of each phase.
+// The reference frame is built from the pins as they stood at the edge that took trig, so a
+// setting read live during a frame shows as a difference on some line.
 module seq_tb;
 
   localparam int MaxCycles = 50000;

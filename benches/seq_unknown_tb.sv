@@ -1,8 +1,5 @@
 `timescale 1ns / 1ps
 
-// Power-up with every register and input unknown. rst_n is asserted with the clock running, the
-// inputs are given their levels while reset is held, and reset is released. Every output bit that
-// is X or Z is counted at each half period while reset is held and for the slots after its release.
 module seq_unknown_tb;
 
   localparam int HeldSlots = 6;

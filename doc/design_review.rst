@@ -70,8 +70,8 @@ with the capacitance-only extraction of the drawn N array. What was read only in
      - serious
      - A settle slot runs each path into the dump before its phase; the out
        transmission gate alone makes both edges; the gap is two slots or more.
-     - qmis_channel_20us; the sequencer's own bench is pending
-     - qmis_channel_20us 0.093% tt, 0.129% ss_cold, 0.239% ff_hot on the extracted array; the stretch row is met at tt.
+     - qmis_channel_20us; seq_bench (the settle slot before each phase, the out gate inside the path's slots at both edges, two gap slots or more)
+     - qmis_channel_20us 0.093% tt, 0.129% ss_cold, 0.239% ff_hot on the extracted array; the stretch row is met at tt. seq_bench (run S of the README): no failure in 397,559 checks over 69 frames on the ideal model.
    * - 6
      - The droop row as first planned never saw P_0's held current right after
        its refresh.
@@ -103,9 +103,9 @@ with the capacitance-only extraction of the drawn N array. What was read only in
      - serious
      - The sequencer captures counts, times, trim, dis_en and cat_first when
        it takes trig, and ignores trig until the frame ends.
-     - tests/cases/seq_capture_tb.sv (in the project's tests); the sequencer's
-       bench around the model is pending
-     - 2 frames, 0 of 170 slots differ
+     - tests/cases/seq_capture_tb.sv (in the project's tests), and seq_bench,
+       which changes every pin and pulses trig in each mode of a frame
+     - 2 frames, 0 of 170 slots differ; seq_bench (run S) no failure, with the trig and pin changes at nine points of a frame
    * - R2
      - The model could treat the transfer cell's error, which every N cell
        shares, as independent spread and divide it by the square root of 32.
@@ -181,7 +181,7 @@ with the capacitance-only extraction of the drawn N array. What was read only in
        closes.
      - tests/cases/seq_reset_tb.sv (reset in each mode, then every line), in
        the project's tests
-     - the reset test makes 1,555 checks with no miss, and the capture test none in 170 slots; the sequencer's own bench is pending.
+     - the reset test makes 1,555 checks with no miss, and the capture test none in 170 slots; seq_bench (run S), which asserts reset in each of ten modes with dis_en set and clear and follows the discharge between frames, no failure; seq_reset counts no unknown output from a power-up with every register and input unknown.
    * - 14
      - CPU: a whole-channel frame took 805 s at tt and a pair run 80 to 130 s,
        152 CPU-minutes in all before comp's second frame and the drawn array.
