@@ -54,6 +54,7 @@ Every figure below names its run. Unless a line says otherwise, the netlist is t
 - B2: the stab and pair benches again at the six crossed corners on commit 43bc616 (see Crossed corners).
 - C: `make extract-rc`, the pair bench on the array extracted with and without wire resistance (see Drawn N array).
 - D: the channel and start-up benches at ff_hot on five trial changes of the circuits (`doc/failures.md`, Device ratings at vddh = 5.5 V).
+- S and F: the sequencer's testbench and the OpenROAD flow (see Sequencer testbench and flow).
 
 The table gives each row's worst figure at each corner from run E, with mismatch samples and the 85 C runs folded into their corner. It is written by `python3 -m runquil.results` from the runs' values.
 
@@ -163,7 +164,7 @@ make test     # the project's tests (pytest)
 make demo     # the whole channel at tt (about 10 minutes): prints its figures, writes doc/plots/channel_tt.png
 ```
 
-`make crossings` runs each block's shortest bench at the six crossed corners, and `make extract-rc` extracts the N array with wire resistance and prints the shift of the pair bench's held currents. Both stay out of CI.
+`make seq` runs the sequencer's testbench and reset test, `make flow` the OpenROAD flow in `build/flow`, and `make flow-png` draws the routed block into `doc/plots/rq_seq_routed.png`. `make crossings` runs each block's shortest bench at the six crossed corners, and `make extract-rc` extracts the N array with wire resistance and prints the shift of the pair bench's held currents. Both stay out of CI.
 
 The project needs the command `signoff` (`signoff help`), which judges the design against the specification's rows at the typical, slow-cold and fast-hot corners. `signoff run signoff/runquil.toml` and `signoff run signoff/rq_narray.toml` print the verdict on their last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list of open items in `signoff/pending`, which `.ci/run` prints. The tools are ngspice, Icarus Verilog, Magic, Netgen and KLayout as installed on the machine, and Python 3 with NumPy, pytest and matplotlib, which `.ci/run` installs.
 
@@ -194,6 +195,47 @@ The project needs the command `signoff` (`signoff help`), which judges the desig
 
 Every pin is captured when trig is taken, and trig is ignored until the frame ends. A frame is 32 P refresh slots, 64 slots that alternate between T and an N cell, one settle slot that runs the first phase's path into the dump, the first phase, the gap, the second phase, one slot that runs the second path into the dump, and the discharge. The out gate alone makes both edges of each phase. A sampling switch closes for the high half of its slot and opens at the falling edge. In reset and between frames the dump is on and, with dis_en, so is the discharge switch.
 
+## Sequencer testbench and flow
+
+The testbench `benches/seq_tb.sv` drives rq_seq and the real-number channel model (`model/rq_channel_rnm.sv`) with every error of the model at zero. A reference frame is built from the pins as they were at the edge that took trig, and every output is compared with it 250 ns into the high half and into the low half of every slot, between frames too. Further checks read the lines alone: a settle slot with the path on the dump before each phase, the out gate closing a slot after its path turned on and opening a slot before the path turns off, at least two gap slots, no N path while a P cell or T samples and no P cell but T while an N cell samples, every cell sampled exactly once a frame (T 32 times), and sampling switches that close only at a rising edge and open only at a falling one. At the end of each frame the charge of each phase, integrated from the model's electrode current and read from the model's q_cat and q_ano, must equal (n + 1) x Iu(trim) x t_phase within 0.001% and 0.01%, and with equal cell counts the two phases must agree within 1 ppm. A frame that delivers the wrong cells or the wrong time therefore fails. The testbench prints a line for each failed check (the first 60) and then `frames`, `checks` and `failures`. A watchdog ends it after 50,000 clock cycles without the `failures` line, which the bench then reports as missing.
+
+| part | frames |
+|---|---|
+| nominal | 32 cells, 20 us phases, a 4-slot gap and 6 discharge slots: cathodic first and anodic first with dis_en set, then with dis_en clear, each followed by 40 idle slots |
+| times | t_phase and t_gap each at 0, 1, 2 and 255 in both phase orders, t_dis taking 0, 1, 2 and 255 in turn with dis_en set in two frames of three, unequal n_cat and n_ano and a new trim code in every frame (32 frames) |
+| captured settings | every pin changed and trig pulsed once the frame has reached a slot in refresh of P, refresh of T or N, settle, the first phase, the gap, the second phase, the tail or the discharge (9 frames), and trig raised in the last slot of a frame, which must be taken at the following edge only |
+| reset | rst_n asserted in refresh of P, T and N, settle, the first phase, the gap, the second phase, the tail, the discharge and idle, with dis_en set and clear, held for two slots and released, then a whole frame |
+
+In reset every select, sampling switch, path and the out gate must be open and the dump on, and with dis_en set the discharge must be on. The reset test `benches/seq_unknown_tb.sv` starts with rst_n and every input unknown and the clock running, asserts rst_n before the first rising edge, gives the inputs their levels while reset is held, releases it and runs a frame. It counts the output bits that are X or Z 250 ns into each half period over 6 slots of reset and 200 slots after the release, and prints `reset_unknown`. Reset is asserted ahead of every clock edge because Icarus takes an unknown condition as false, and an edge with rst_n unknown would hide a register that reset leaves out.
+
+`flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) on `rtl/rq_seq.sv` with `flow/config.mk` and `flow/rq_seq.sdc`, in a work folder outside the sources (`$SIGNOFF_DIR/flow` in the flow bench, `build/flow` with `make flow`). It repairs and times two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), which are the kit's nearest views around the core's 1.62 to 1.98 V and 0 to 85 C.
+
+| constraint | value | reason |
+|---|---|---|
+| clock | 1000 ns, 2 ns transition, 0.25 ns uncertainty | the bench's 1 MHz clock |
+| derate | 0.95 early, 1.05 late | the specification's 5% |
+| inputs | 300 ns at most and 1 ns at least after the rising edge, driven by a buf_2 | pins from the chip's registers on the same clock |
+| lines to the analog blocks | 0.2 pF, settled within 10 ns of the edge that moves them and never ahead of it | a level shifter or a switch gate at the far end of an array up to 0.9 mm long |
+| sampling lines | rise within 10 ns of the rising edge, fall within 10 ns of the falling edge | the clock gated by a latch and an AND gate |
+| busy | 20 fF, 300 ns | the chip's logic |
+| hold margin of the flow's repair | 0.2 ns | |
+
+The sampling lines come from latches that are open while clk is low, each followed by an AND gate with clk, as in a clock gate. Their edges are timed from the clock through the AND gates. The paths from the latches through the AND gates to the ports are false paths, because a latch output passes its gate only while the latch is closed, and each latch's setup to the rising edge stays timed. Since the resizer counts the gated lines as clock nets and never repairs them, every port gets a buf_4 when the flow buffers its ports.
+
+Two runs give the figures below, with nothing else of the project running. S: `signoff sim signoff/runquil.toml seq` on commit 102891a, with the model as taken from its own branch (Icarus, no analog corner). F: `make flow` (`python3 -m runquil.flow`) with the flow settings of commit fa70f2c, 4 min 10 s of wall time and 6 min 7 s of user CPU on two threads. The slack of each corner alone comes from OpenSTA on run F's routed block and its extracted parasitics, with one corner loaded at a time and propagated clocks, outside the bench.
+
+| figure | slow | fast | worst, as the flow bench prints it | row |
+|---|---|---|---|---|
+| setup slack (ns) | 3.60 | 7.15 | 3.60 | flow_setup, at least 0 |
+| hold slack (ns) | 0.52 | 0.20 | 0.19 | flow_hold, at least 0 |
+| routing DRC violations | | | 0 (858, 397, 344, 54, 2, 2 and 0 in the router's passes) | flow_violations, at most 0 |
+| failed checks of the testbench (run S) | | | 0 of 397,559 in 69 frames | seq_bench, at most 0 |
+| unknown output bits (run S) | | | 0 in 413 samples | seq_reset, at most 0 |
+
+The routed block (run F) is 208 x 208 um, with 1,964 cells and 16,945 um2 of cell area besides the fill: 125 flip-flops and 65 latches, 601 logic gates, 313 clock buffers, most of them on the 65 gated sampling lines, 246 port and hold buffers and 539 tap cells. The hold repair added 82 buffers on the inputs, whose 1 ns minimum delay is shorter than the clock's insertion delay. The flow's only electrical violation is the 2 ns transition that the constraints give the clock at its input pin, which is past the library's 1.5 ns limit at the first two clock buffers, so the chip's clock driver must give edges of 1.5 ns or less.
+
+![The routed sequencer](doc/plots/rq_seq_routed.png)
+
 ## Benches
 
 | bench | kind | what it runs |
@@ -206,6 +248,8 @@ Every pin is captured when trig is taken, and trig is ignored until the frame en
 | idac | deck benches/idac.sp | all 32 codes in one transient, one code a microsecond, the mean output current over the second half of each |
 | stab | deck benches/stab.sp | the loop broken at each booster's input, at both compliance ends, with one cell and with 32 cells; the idle cells keep their sampling switches closed, so their hold gates sit at the reference gate as after a refresh |
 | narray | deck benches/narray.sp | the extracted N array alone: droop of cells 0, 16 and 31 over 307 us at 85 C |
+| seq | command (`python3 -m runquil.seq`), no corners | the power-up reset test (`benches/seq_unknown_tb.sv`) and the self-checking testbench of rq_seq around the channel model (`benches/seq_tb.sv`), in Icarus |
+| flow | command (`python3 -m runquil.flow`), no corners | rq_seq through the stock OpenROAD flow on sky130hd (`flow/run.sh`), and the routed block's slack and DRC count from the flow's own reports |
 | ls, bias, ncell, pcell, outstage, idac_on | decks, no row | block benches used while designing and at the crossed corners |
 
 The decks start from a supply ramp over 2 us, since the whole channel's operating point does not converge from rest. The whole-channel benches (channel, comp, startup) run rq_seq in d_cosim (`sim/rq_seq_bridge.spice`, generated by `runquil/gen.py`). Its clock is a digital source whose edges the bench writes into the run's folder, 1.5 ns into each half period: an analog clock source put a breakpoint on every edge, about 20 timepoints each where no line moves. The other pins enter through threshold bridges, and every line leaves through a bridge with 2 ns edges and a kit driver's 1.2 kohm. Figures are computed by the package `runquil` (charge, mismatch, INL, phase margin, droop, settling and the overstress scan), whose tests are in `tests/`. The overstress scan holds thin-oxide devices to 2.0 V across any two terminals and g5v0d10v5 devices to 5.5 V from the gate and 10.5 V across the channel. An excursion of 10 ns or more counts however small, and a shorter one once it passes the rating by 2%.
@@ -224,6 +268,8 @@ ngspice's analysis time of each run, as it reports it (rusage), from the logs of
 | idac | 6 s a run (wall) | 8 s ss_cold, 9 s ff_hot | 30 | 4 min (wall) |
 | stab | 33 s (wall, eight AC sweeps) | 33 s ss_cold, 26 s ff_hot | 3 | 1.5 min (wall) |
 | narray | 25 s (wall) | 26 s ss_cold, 26 s ff_hot | 3 | 1.3 min (wall) |
+| seq | 4 s (wall, run S), no corners | | 1, and 1 more for the planted logic fault | not in run E |
+| flow | 6 min 7 s of CPU on two threads, 4 min 10 s wall (run F), no corners | | 1 | not in run E |
 
 Run E took 1,606 s of wall time from clone to verdict and 120.2 CPU-minutes of user time, as `.ci/run` prints them, against the 35 minutes and 140 CPU-minutes that the plan allows this stage. Run A, the same command on commit db85cb2, took 1,897 s and 153.6 CPU-minutes, and two later clean-clone runs of the same design 180.1 and 199.8 CPU-minutes with the same figures, so the time of a run varies by up to a third with the machine's load. A repeat on commit bd18bff, whose only changes are a tidier pair schedule that writes the same slots and a stab source that drove nothing, gave the same values to the last digit in 1,246 s and 106.8 CPU-minutes. On a 2-core machine run E's work would take at least an hour.
 

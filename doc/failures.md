@@ -70,6 +70,14 @@ With vddh at 5.5 V (ff_hot, and the crossed corners at the high supplies) every 
 
 None was kept, since none lowered the counts without moving another figure or breaking the wake, and none was run against the other rows. The count cannot reach zero in this architecture. Every one of the 338 devices counted in the channel bench at ff_hot has a counted excursion of 1 mV or less, and 332 of them one of 10 uV or less. 233 of the P array's 297 counted devices have counted excursions in 30 or more of the 96 refresh slots: xp's booster transient lifts the unselected select gates 2.1 mV above vddh for 39 ns whenever the selected cell changes, and sbus_p settling with the sampled gate lifts the off sampling-switch gates 0.06 mV for 32 ns. The start-up bench's largest group, the P array's shifters with vddh first, is the vdd ramp coupling through the cascodes' gates, 10 to 20 uV for up to 490 ns. A node held on a rail by a transistor moves past it by that transistor's resistance times any current coupled into it, so a stiffer node only scales such excursions. Meeting the rows at 5.5 V needs gate levels held inside the rails by a stiff, biased rail that every shifter and driver shares, which means new ports on rq_parray and rq_pcell and new checks of the P sampling switch's drive and of the shifters' flip at ss_cold. The rows stay open with these figures.
 
+## Sequencer
+
+- **Sampling lines timed from the wrong edge.** With one output delay on every line, referred to the rising edge, a sampling line's fall, which the falling edge makes through the AND gate, was checked against the next rising edge, and the latches' outputs were timed through the AND gates as data. The synthesized netlist showed -497 ns of setup slack at the slow corner with ideal clocks. Each sampling edge is now constrained from the clock edge that makes it, and the paths from the latches through the gates to the ports are false paths, while each latch's setup to the rising edge stays timed: +3.2 ns on the same netlist.
+- **Reset test blind to a register left out of reset.** With the clock running while rst_n was still unknown, Icarus took the unknown reset as false at each edge, so a register that reset leaves out took a defined value from its next-state logic. A copy of rq_seq with dis left out of reset counted 0 unknown output bits. rst_n is now asserted ahead of the first rising edge, and the same copy counts 13.
+- **Routing congestion.** At CORE_UTILIZATION 35 the clock tree of the 65 gated sampling lines and 82 hold buffers took the cell area from 10,763 to 16,980 um2, 72% of the core. Global routing needed extra iterations, and the detailed router still had 2,506 violations halfway through its second pass, when the run was stopped. At CORE_UTILIZATION 20 the cells take 40% of the core, and with the two entries below the flow routes with no violation in 4 min 10 s (6 min 7 s of CPU).
+- **Clock nets the router could not clear.** With about 400 clock nets (every line that the gated clock reaches) held to met3 and above, global routing ran 30 extra passes to remove overflow at the block's edges, where the ports sit. With them allowed on met1, the tree's default wide and spaced rule left 9 violations, spacing errors and shorts on clock wires on met1 and met2, after 13 min of detailed routing (20 min of CPU), when the run was stopped. The flow now lets clock nets use met1 (MIN_CLK_ROUTING_LAYER) and builds the tree with no such rule (CTS_ARGS with -apply_ndr none), which a 1 MHz clock does not need: global routing needs no extra pass and the detailed router reaches 0 violations in its seventh pass.
+- **Slow edges on the sampling lines.** The flow buffered the ports of the gated sampling lines with clock delay buffers (clkdlybuf4s15_1), which drove the 0.2 pF loads with edges of up to 3.4 ns against the library's 1.5 ns limit: 99 slew and 97 capacitance violations after global routing. The resizer counts these nets as clock nets and never repairs them. The flow now buffers every port with a buf_4 (BUFFER_PORTS_ARGS), and no output is left with a slew or capacitance violation.
+
 ## Open
 
 - **Wake with a slow vddh ramp.** The ls bench now wakes a shifter with vdd down and 40 fF on outb, at a 2 us and a 200 us vddh ramp. Nominal devices wake with out low at every corner. With eight mismatch seeds and the 200 us ramp, two seeds at tt end with out high (4.34 and 4.41 V), and three at ff_hot take out to 4.4 to 4.6 V late in the ramp before it falls back, while every seed wakes cleanly at 2 us and at ss_cold. The whole-channel start-up bench ramps in 2 us only. These runs used the sign-off's ngspice settings. A plain ngspice run of the same deck woke cleanly, so the outcome also depends on the simulator's compatibility mode, and the sign-off's settings are the ones that count.
