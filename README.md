@@ -222,7 +222,7 @@ In reset every select, sampling switch, path and the out gate must be open and t
 
 The sampling lines come from latches that are open while clk is low, each followed by an AND gate with clk, as in a clock gate. Their edges are timed from the clock through the AND gates. The paths from the latches through the AND gates to the ports are false paths, because a latch output passes its gate only while the latch is closed, and each latch's setup to the rising edge stays timed. Since the resizer counts the gated lines as clock nets and never repairs them, every port gets a buf_4 when the flow buffers its ports.
 
-Two runs give the figures below, with nothing else of the project running. S: `signoff sim signoff/runquil.toml seq` on commit 102891a, with the model as taken from its own branch (Icarus, no analog corner). F: `make flow` (`python3 -m runquil.flow`) with the flow settings of commit fa70f2c, 4 min 10 s of wall time and 6 min 7 s of user CPU on two threads. The slack of each corner alone comes from OpenSTA on run F's routed block and its extracted parasitics, with one corner loaded at a time and propagated clocks, outside the bench.
+Two runs give the figures below, with nothing else of the project running. S: `signoff sim signoff/runquil.toml seq` on commit 102891a, with the model as taken from its own branch (Icarus, no analog corner). F: `make flow` (`python3 -m runquil.flow`) with the flow settings of commit fa70f2c, 4 min 10 s of wall time and 6 min 7 s of user CPU on two threads. `signoff sim signoff/runquil.toml flow` on commit 04202c8 printed the same figures to the last digit in 4 min 23 s of wall time and 6 min 28 s of user CPU. The slack of each corner alone comes from OpenSTA on run F's routed block and its extracted parasitics, with one corner loaded at a time and propagated clocks, outside the bench.
 
 | figure | slow | fast | worst, as the flow bench prints it | row |
 |---|---|---|---|---|
