@@ -69,11 +69,11 @@ module rq_channel_rnm (
 
   // linear source A + B v into the electrode at time t
   task source_terms(input real t, output real a, output real b);
-    real ip, in_;
-    ip = delivering_p ? side_base(p_sum, p_moment, k_p, t) : 0.0;
-    in_ = delivering_n ? side_base(n_sum, n_moment, k_n, t) : 0.0;
-    a = ip - in_;
-    b = ip * g_p - in_ * g_n;
+    real source, sink;
+    source = delivering_p ? side_base(p_sum, p_moment, k_p, t) : 0.0;
+    sink = delivering_n ? side_base(n_sum, n_moment, k_n, t) : 0.0;
+    a = source - sink;
+    b = source * g_p - sink * g_n;
   endtask
 
   // electrode voltage for a capacitor voltage: KCL at elec with the source, the
