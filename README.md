@@ -202,7 +202,7 @@ make datasheet RUN=build/signoff RUN_NAME="G, .ci/run on a clean clone of ..."
 
 `make seq` runs the sequencer's testbench and reset test, `make flow` the OpenROAD flow in `build/flow`, and `make flow-png` draws the routed block into `doc/plots/rq_seq_routed.png`. `make crossings` runs each block's shortest bench at the six crossed corners, and `make extract-rc` extracts the N array with wire resistance and prints the shift of the pair bench's held currents. Both stay out of CI.
 
-The project needs the command `signoff` (`signoff help`), which judges the design against the specification's rows at the typical, slow-cold and fast-hot corners. `signoff run signoff/runquil.toml` and `signoff run signoff/rq_narray.toml` print the verdict on their last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list of open items in `signoff/pending`, which `.ci/run` prints. The tools are ngspice, Icarus Verilog, Magic, Netgen and KLayout as installed on the machine, and Python 3 with NumPy, pytest and matplotlib, which `.ci/run` installs.
+The project needs the command `signoff` (`signoff help`), which judges the design against the specification's rows at the typical, slow-cold and fast-hot corners. `signoff run signoff/runquil.toml` and `signoff run signoff/rq_narray.toml` print the verdict on their last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list of open items in `signoff/pending`, which `.ci/run` prints. The tools are ngspice, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) as installed on the machine, and Python 3 with NumPy, pytest and matplotlib, which `.ci/run` installs.
 
 ## Blocks
 
