@@ -248,7 +248,7 @@ In reset every select, sampling switch, path and the out gate must be open and t
 
 | constraint | value | reason |
 |---|---|---|
-| clock | 1000 ns, 2 ns transition, 0.25 ns uncertainty | the bench's 1 MHz clock |
+| clock | 1000 ns, 1.5 ns transition, 0.25 ns uncertainty | the 1 MHz clock with the edges that the whole-channel benches give it |
 | derate | 0.95 early, 1.05 late | the specification's 5% |
 | inputs | 300 ns at most and 1 ns at least after the rising edge, driven by a buf_2 | pins from the chip's registers on the same clock |
 | lines to the analog blocks | 0.2 pF, settled within 10 ns of the edge that moves them and never ahead of it | a level shifter or a switch gate at the far end of an array up to 0.9 mm long |
@@ -268,7 +268,7 @@ Two runs give the figures below, with nothing else of the project running. S: `s
 | failed checks of the testbench (run S) | | | 0 of 397,559 in 69 frames | seq_bench, at most 0 |
 | unknown output bits (run S) | | | 0 in 413 samples | seq_reset, at most 0 |
 
-The routed block (run F) is 208 x 208 um, with 1,964 cells and 16,945 um2 of cell area besides the fill: 125 flip-flops and 65 latches, 601 logic gates, 313 clock buffers, most of them on the 65 gated sampling lines, 246 port and hold buffers and 539 tap cells. The hold repair added 82 buffers on the inputs, whose 1 ns minimum delay is shorter than the clock's insertion delay. The flow's only electrical violation is the 2 ns transition that the constraints give the clock at its input pin, which is past the library's 1.5 ns limit at the first two clock buffers, so the chip's clock driver must give edges of 1.5 ns or less.
+The routed block (run F) is 208 x 208 um, with 1,964 cells and 16,945 um2 of cell area besides the fill: 125 flip-flops and 65 latches, 601 logic gates, 313 clock buffers, most of them on the 65 gated sampling lines, 246 port and hold buffers and 539 tap cells. The hold repair added 82 buffers on the inputs, whose 1 ns minimum delay is shorter than the clock's insertion delay. The flow's only electrical violations are at the first two clock buffers, where the clock's 1.5 ns edge at the input pin arrives at 1.51 and 1.50 ns against the library's 1.5 ns limit, so the chip's clock driver should give edges somewhat sharper than the benches' 1.5 ns.
 
 ![The routed sequencer](doc/plots/rq_seq_routed.png)
 
