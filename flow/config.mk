@@ -5,9 +5,10 @@ export PLATFORM        = sky130hd
 export VERILOG_FILES = $(RQ_ROOT)/rtl/rq_seq.sv
 export SDC_FILE      = $(RQ_ROOT)/flow/rq_seq.sdc
 
-# slow and fast corners of the core supply (1.62 to 1.98 V, 0 to 85 C), the nearest views of the kit
+# Slow and fast corners of the core supply (1.62 to 1.98 V, 0 to 85 C), the nearest views of the kit.
+# At 1.60 V the cells are slower cold than hot (temperature inversion), so the slow view is the cold one.
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # The sampling lines are the clock gated, so the resizer counts them as clock nets and never

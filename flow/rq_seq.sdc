@@ -1,10 +1,11 @@
 current_design rq_seq
 
-# 1 MHz with the 1.5 ns edges that the whole-channel benches give it
+# 1 MHz; the chip's clock must have edges of 1.2 ns or less at the pin, since the first
+# clock buffers' inputs are held to the library's 1.5 ns
 set period 1000.0
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
-set_clock_transition 1.5 [get_clocks clk]
+set_clock_transition 1.2 [get_clocks clk]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -12,7 +13,7 @@ set_timing_derate -late 1.05
 # pins from the chip's registers on the same clock
 set pins [delete_from_list [all_inputs] [get_ports clk]]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $pins
-set_input_transition 1.5 [get_ports clk]
+set_input_transition 1.2 [get_ports clk]
 set_input_delay -max [expr 0.3 * $period] -clock clk $pins
 set_input_delay -min 1.0 -clock clk $pins
 

@@ -186,7 +186,7 @@ The model bench runs the deck at the run's corner and seed, prints the parameter
 
 The model figures come from `signoff sim signoff/runquil.toml model --corner C --samples 3` at each corner on commit 1751895 (schematic with the extracted N array), and agree_pp from the channel bench at tt on the same commit (model -0.048%, whole channel -0.093%). The channel bench was not run at ss_cold or ff_hot. The model at the channel's pins, with its parameters from a nominal run of the model's deck at those corners, gives +0.061% at ss_cold and -0.115% at ff_hot, against -0.131% and -0.240% from run E's phase currents, 0.19 and 0.12 points apart. The CPU times are user time of `python3 -m runquil.model` alone, about 10 s of it ngspice at tt, with three to four other simulations on the machine.
 
-The planted circuit fault of the model's row (`tests/faults/ncell_dummy_wrong_phase.patch`) draws each N cell's nfet dummy on the switch's own gate bar. With it, e_n falls by about 1.1 points and qmis_pct is 1.15 and 1.18% at tt (seeds 1 and 2), 0.74 and 0.87% at ss_cold and 1.59 and 1.53% at ff_hot, so the row fails at tt and ff_hot. A fault in the P cells is not seen: T carries it into every N cell (`doc/failures.md`, Real-number model).
+The planted circuit fault of the model's row (`tests/faults/ncell_dummy_wrong_phase.patch`) wires each N cell's nfet dummy to smp, the switch's own phase, instead of smpb, in the schematic and in the drawing. Only the drawing reaches the benches, since the extracted array stands in for the schematic wherever a bench holds the array. With it, e_n falls by about 1.1 points and qmis_pct is 1.15 and 1.18% at tt (seeds 1 and 2), 0.74 and 0.87% at ss_cold and 1.59 and 1.53% at ff_hot, so the row fails at tt and ff_hot. A fault in the P cells is not seen: T carries it into every N cell (`doc/failures.md`, Real-number model).
 
 ## Use
 

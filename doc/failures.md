@@ -74,7 +74,7 @@ None was kept, since none lowered the counts without moving another figure or br
 ## Real-number model
 
 - **Model train too slow in Icarus.** The first model took 42 s of vvp for the 1000-pulse train at 100 us phases, against 3.2 to 4.5 s for the sequencer alone. It integrated the electrode in 1 us steps with a wake-up at each, used automatic tasks, and one process watched the whole smp vectors, so every sampling edge cost a scan of the bits. The tasks are now static, each step of up to 10 us is solved exactly for a current that is linear in time, each sampling line has its own process, and the sums of the selected cells are formed only when the output gate closes. The train takes 5.0 s, and its final electrode voltage moved by about 1e-9 relative.
-- **Planted fault in the P cells cancelled by T.** The P cell's dummy driven by the switch's own gate line moved e_p from -0.19% to -3.78% and T's e_t from -0.09% to -3.69% (model bench at tt, nominal devices, on the whole pair deck), and qmis_pct from 0.038% to 0.036%. T carries every error that it shares with the P cells into each N cell, so the charges of both phases move together and the model, like the channel, shows nothing. The model's fault is planted in the drawn N cells instead (the nfet dummy on the switch's gate bar), which moves only e_n: qmis_pct 1.15% at tt, seed 1, against 0.029% without it.
+- **Planted fault in the P cells cancelled by T.** The P cell's dummy driven by the switch's own gate line moved e_p from -0.19% to -3.78% and T's e_t from -0.09% to -3.69% (model bench at tt, nominal devices, on the whole pair deck), and qmis_pct from 0.038% to 0.036%. T carries every error that it shares with the P cells into each N cell, so the charges of both phases move together and the model, like the channel, shows nothing. The model's fault is planted in the drawn N cells instead (the nfet dummy wired to the switch's own phase, in the schematic and the drawing), which moves only e_n: qmis_pct 1.15% at tt, seed 1, against 0.029% without it.
 
 ## Sequencer
 
