@@ -42,7 +42,7 @@ Before each pulse a sequencer refreshes, one cell per 1 MHz clock, 32 PMOS cells
  clk, rst_n, trig, pins --> rq_seq --> every switch, select and enable
 ```
 
-Between frames the dump holds nout at vmid, xp is parked on vddh and xn on a diode node near 0.65 V, so the idle side of the output stage never follows what the other side does to nout. With dis_en set, the discharge switch stays closed from the end of a frame until the next trig is taken, and while rst_n is low. Every level shifter wakes with its output low whichever supply comes up first, so every path, select, out gate and the discharge switch start open. This holds for nominal devices and for the benches' 2 us supply ramps; with mismatch and a 200 us vddh ramp some seeds still wake high (`doc/failures.md`, Open).
+Between frames the dump holds nout at vmid, xp is parked on vddh and xn on a diode node near 0.65 V, so the idle side of the output stage never follows what the other side does to nout. With dis_en set, the discharge switch stays closed from the end of a frame until the next trig is taken, and while rst_n is low. After reset it also stays closed until the first trig, whatever dis_en, so that the charge left by a reset in the middle of a phase is removed before the next frame. Every level shifter wakes with its output low whichever supply comes up first, so every path, select, out gate and the discharge switch start open. This holds for nominal devices and for the benches' 2 us supply ramps; with mismatch and a 200 us vddh ramp some seeds still wake high (`doc/failures.md`, Open).
 
 ## Results
 

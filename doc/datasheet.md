@@ -79,7 +79,7 @@ The node nout sits between the two regulated cascodes. In a phase the out gate j
 | ibias | input | 5 uA into the pin | the only bias of the channel |
 | vmid | input | vddh/2 | electrode return and discharge target, driven off-block |
 | elec | output | 0.5 V to vddh - 0.7 V in a phase | electrode |
-| clk | input | 1.8 V logic, 1 MHz | one slot per period |
+| clk | input | 1.8 V logic, 1 MHz, edges of 1.2 ns or less | one slot per period |
 | rst_n | input | 1.8 V logic | asynchronous reset, low active |
 | trig | input | 1.8 V logic | starts one frame at the next rising clock edge |
 | n_cat[4:0], n_ano[4:0] | input | 0 to 31 | enabled cells minus one, cathodic and anodic |
@@ -88,7 +88,7 @@ The node nout sits between the two regulated cascodes. In a phase the out gate j
 | dis_en | input | 1.8 V logic | discharge enable |
 | cat_first | input | 1.8 V logic | cathodic phase first when high |
 
-Every input pin is captured when trig is taken, and trig is ignored until the frame ends.
+Every input pin is captured when trig is taken, and trig is ignored until the frame ends. While rst_n is low every path, select, sampling switch and the out gate are open, the dump holds nout and the discharge switch is closed. After reset the discharge stays closed until the first trig whatever dis_en, so the charge that a reset in the middle of a phase leaves on the electrode is removed; from then on, with dis_en set it stays closed from the end of each frame until the next trig.
 
 ## Operating conditions
 
