@@ -61,7 +61,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 ## Device ratings at vddh = 5.5 V
 
-With vddh at 5.5 V (ff_hot, and the crossed corners at the high supplies) every thick-oxide gate that is driven rail to rail sits exactly on its 5.5 V rating, and the overstress rows count an excursion past it however small once it lasts 10 ns. The design counted 338 devices in the channel bench at ff_hot (worst 44.7 mV on xpkp), 335 in comp and 238 (vddh first) and 14 (vdd first) in the start-up bench in run A of the README, none at tt or ss_cold and none at the crossed corners with vddh at 4.5 V. With the sequencer's clock a digital source (run E, the same circuits) the counts are 340, 338, 344 and 262. In the vdd-first order of run E nearly all of them are 10 uV or less past the rating, for 25 to 160 ns at 12.03 us as vddh ends its ramp; the clock changes the deck's timepoints there, and the two runs' excursions were not compared device by device. Five attempts were made, each run in the start-up bench and the channel bench at ff_hot (schematic with the extracted N array, nominal devices). Attempts 1 and 2 started from the present design, and each later one adds to an earlier one, as it says.
+With vddh at 5.5 V (ff_hot, and the crossed corners at the high supplies) every thick-oxide gate that is driven rail to rail sits exactly on its 5.5 V rating, and the overstress rows count an excursion past it however small once it lasts 10 ns. The design counted 338 devices in the channel bench at ff_hot (worst 44.7 mV on xpkp), 335 in comp and 238 (vddh first) and 14 (vdd first) in the start-up bench in run A of the README, none at tt or ss_cold and none at the crossed corners with vddh at 4.5 V. With the sequencer's clock a digital source (run E, the same circuits) the counts are 340, 338, 344 and 262. In the vdd-first order of run E nearly all of them are 10 uV or less past the rating, for 25 to 160 ns at 12.03 us as vddh ends its ramp; the clock changes the deck's timepoints there, and the two runs' excursions were not compared device by device. Five attempts were made, each run in the start-up bench and the channel bench at ff_hot (schematic with the extracted N array, nominal devices). Attempts 1 and 2 started from the present design, and each later one adds to an earlier one, as it says. Each attempt has its record in `doc/attempts/overstress-1.md` to `overstress-5.md`, which the three rows name as out of reach.
 
 1. **Steps cut at their source.** sbus_p floated at 0.82 V until the first P slot and then rose by 3.5 V, which lifted the off sampling switches' gates (smp_low) 13.4 mV above vddh for 15 ns in all 33 cells, and xp stepped between its park at vddh and its regulated level. sbus_p was parked through a pfet on a P memory replica at 1 uA while iso_p is open, and xp on a second vrefp follower with 2 pF. The first-slot kick fell to 1.4 mV and xpkp's 44.7 mV went, but the channel count rose to 341 (worst 27.5 mV, the IDAC's ls) and the start-up counts to 271 and 215, since both park nodes settle for about a microsecond after each vddh ramp and move the held gates with them.
 2. **Stiffer shifter outputs.** The loads of rq_ls became 0.84/0.5 um, four times stronger, with 4/0.15 um thin pull-downs, 8/0.5 um cascodes and a 1 and 2 um input inverter, so the pull-down stays five times the load at ss_cold. The edges fell from 1.3 to 0.46 ns at ff_hot, the channel count from 338 to 329 (the latches of the output stage's and the discharge switch's shifters, whose kicks now end within 10 ns) and the start-up count with vddh first from 238 to 94, with the worst excursion unchanged at 44.7 mV. The channel's currents moved (i_cat_ma 0.99648 to 0.99788, qmis_pct 0.216 to 0.175 at ff_hot), and with its wake device unchanged the shifter woke with out high at ff_hot with 40 fF on outb. A 0.84/0.5 um wake device mends the wake, and with it the start-up counts are 236 and 14 and the channel count is again 329 (worst 44.7 mV on xpkp for 10.6 ns).
