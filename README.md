@@ -186,7 +186,7 @@ The model bench runs the deck at the run's corner and seed, prints the parameter
 
 The model figures come from `signoff sim signoff/runquil.toml model --corner C --samples 3` at each corner on commit 1751895 (schematic with the extracted N array), and agree_pp from the channel bench at tt on the same commit (model -0.048%, whole channel -0.093%). The channel bench was not run at ss_cold or ff_hot. The model at the channel's pins, with its parameters from a nominal run of the model's deck at those corners, gives +0.061% at ss_cold and -0.115% at ff_hot, against -0.131% and -0.240% from run E's phase currents, 0.19 and 0.12 points apart. The CPU times are user time of `python3 -m runquil.model` alone, about 10 s of it ngspice at tt, with three to four other simulations on the machine.
 
-The planted circuit fault of the model's row (`tests/faults/ncell_dummy_wrong_phase.patch`) wires each N cell's nfet dummy to smp, the switch's own phase, instead of smpb, in the schematic and in the drawing. Only the drawing reaches the benches, since the extracted array stands in for the schematic wherever a bench holds the array. With it, e_n falls by about 1.1 points and qmis_pct is 1.15 and 1.18% at tt (seeds 1 and 2), 0.74 and 0.87% at ss_cold and 1.59 and 1.53% at ff_hot, so the row fails at tt and ff_hot. A fault in the P cells is not seen: T carries it into every N cell (`doc/failures.md`, Real-number model).
+The planted circuit fault that moves the model (`tests/faults/npark_on_vss.patch`) puts the source of the switch that parks sbus_n on vss instead of vgn, so every off N sampling switch holds its cell's whole gate voltage at zero gate drive. In the pair bench at ff_hot and 85 C (nominal devices, `signoff sim` on the patched copy) N_0's droop over its hold is 3.79% against 0.23% without it, and the droop_85c row fails, which is how the faults check catches it in three pair runs. The model takes that droop from its deck: at ff_hot, seeds 1 and 2, k_n is 132 to 196 per second against about 0.2, and qmis_pct 1.35 and 1.92% against 0.14 to 0.17%. A first fault of this kind, each N cell's nfet dummy wired to the switch's own phase, moved e_n by about 1.1 points and the model's qmis_pct to 1.15% at tt, but the faults check reran the model row's 60 runs for it at two jobs, 16 minutes of wall time in run G, so it was replaced. A fault in the P cells is not seen by the model or the channel: T carries it into every N cell (`doc/failures.md`, Real-number model).
 
 ## Use
 
