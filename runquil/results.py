@@ -87,8 +87,9 @@ def limit(row):
     return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
-# figures that come from the real-number model, by bench or by figure
-MODEL = {"model": "real-number model", "channel.agree_pp": "model against the schematic, extracted N array"}
+# figures that come from the real-number model or the logic, by bench or by figure
+MODEL = {"model": "real-number model", "channel.agree_pp": "model against the schematic, extracted N array",
+         "seq": "sequencer RTL with the real-number model, Icarus", "flow": "routed sequencer, OpenROAD"}
 
 
 def table(sources):

@@ -63,7 +63,7 @@ The table gives each row's worst figure at each corner from run E, with mismatch
 |---|---|---|---|---|---|
 | function_tt | at most 5 % | 0.2539 |  |  | schematic, extracted N array |
 | function | at most 5 % | 0.2539 | 0.2599 | 0.3526 | schematic, extracted N array |
-| qmis_model_100us | at most 1 % |  |  |  | not built |
+| qmis_model_100us | at most 1 % | 0.07551 | 0.1167 | 0.1809 | real-number model |
 | qmis_channel_20us | at most 1 % | 0.09333 | 0.1293 | 0.2393 | schematic, extracted N array |
 | qmis_one_cell | at most 3 % | 0.07005 | 0.09282 | 0.1964 | schematic, extracted N array |
 | qmis_stretch | at most 0.1 % (stretch) | 0.09333 |  |  | schematic, extracted N array |
@@ -72,12 +72,12 @@ The table gives each row's worst figure at each corner from run E, with mismatch
 | compliance | at most 1 % | 0.2338 | 0.2329 | 0.3184 | schematic, extracted N array |
 | booster_pm | at least 55 deg | 59.29 | 62.23 | 56.84 | schematic, extracted N array |
 | idle_current | at most 120 uA | 72.2 |  |  | schematic, extracted N array |
-| model_agrees | at most 0.3 percentage points |  |  |  | model against the schematic, extracted N array |
-| seq_bench | at most 0 |  |  |  | not built |
-| seq_reset | at most 0 |  |  |  | not built |
-| flow_setup | at least 0 ns |  |  |  | not built |
-| flow_hold | at least 0 ns |  |  |  | not built |
-| flow_violations | at most 0 |  |  |  | not built |
+| model_agrees | at most 0.3 percentage points | 0.04562 | 0.1905 | 0.1245 | model against the schematic, extracted N array |
+| seq_bench | at most 0 | 0 |  |  | sequencer RTL with the real-number model, Icarus |
+| seq_reset | at most 0 | 0 |  |  | sequencer RTL with the real-number model, Icarus |
+| flow_setup | at least 0 ns | 2.603 |  |  | routed sequencer, OpenROAD |
+| flow_hold | at least 0 ns | 0.1784 |  |  | routed sequencer, OpenROAD |
+| flow_violations | at most 0 | 0 |  |  | routed sequencer, OpenROAD |
 | overstress | at most 0 | 0 | 0 | 340 | schematic, extracted N array |
 | comp_overstress | at most 0 | 0 | 0 | 338 | schematic, extracted N array |
 | settle | at most 100 ppm | 32.26 | 27.01 | 56.55 | schematic, extracted N array |

@@ -24,12 +24,12 @@ Before each pulse the sequencer refreshes, one cell per 1 MHz clock, 32 PMOS cel
 The figures below are measured, in the run named in the table's first line. The typical column is the worst value at tt (over its mismatch seeds where a row has them), and the worst column is the worst value over tt, ss_cold and ff_hot. The limits are the specification's.
 
 <!-- key: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-Run F, .ci/run on a clean clone of commit bd18bff.
+Run G, .ci/run on a clean clone of commit 233187d.
 
 | figure | typ (tt) | worst | limit |
 |---|---|---|---|
 | charge mismatch, whole channel, 1 mA and 20 us phases | 0.09333 | 0.2393 (ff_hot) | at most 1 % |
-| charge mismatch, model, 1 mA and 100 us phases, 20 seeds | not measured | not measured | at most 1 % |
+| charge mismatch, model, 1 mA and 100 us phases, 20 seeds | 0.07551 | 0.1809 (ff_hot) | at most 1 % |
 | charge mismatch at one cell, with mismatch | 0.07005 | 0.1964 (ff_hot) | at most 3 % |
 | output current error, 0.5 V to vddh - 0.7 V | 0.2338 | 0.3184 (ff_hot) | at most 1 % |
 | trim IDAC INL, with mismatch | 0.2608 | 0.264 (ss_cold) | at most 0.5 LSB |
@@ -127,7 +127,7 @@ In a refresh slot the path is set at the rising clock edge. The sampling switch 
 The figures in this section come from the run named below. The netlist is the schematic of every block with the capacitance-only extraction of the drawn N array wherever a bench holds the array, unless the table says otherwise.
 
 <!-- run: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-Run F, .ci/run on a clean clone of commit bd18bff.
+Run G, .ci/run on a clean clone of commit 233187d.
 <!-- end of run -->
 
 The table gives each row's worst figure at each corner, with mismatch samples and the 85 C runs folded into their corner. An empty cell is a row not measured at that corner, or a part not built yet.
@@ -137,7 +137,7 @@ The table gives each row's worst figure at each corner, with mismatch samples an
 |---|---|---|---|---|---|
 | function_tt | at most 5 % | 0.2539 |  |  | schematic, extracted N array |
 | function | at most 5 % | 0.2539 | 0.2599 | 0.3526 | schematic, extracted N array |
-| qmis_model_100us | at most 1 % |  |  |  | not built |
+| qmis_model_100us | at most 1 % | 0.07551 | 0.1167 | 0.1809 | real-number model |
 | qmis_channel_20us | at most 1 % | 0.09333 | 0.1293 | 0.2393 | schematic, extracted N array |
 | qmis_one_cell | at most 3 % | 0.07005 | 0.09282 | 0.1964 | schematic, extracted N array |
 | qmis_stretch | at most 0.1 % (stretch) | 0.09333 |  |  | schematic, extracted N array |
@@ -146,12 +146,12 @@ The table gives each row's worst figure at each corner, with mismatch samples an
 | compliance | at most 1 % | 0.2338 | 0.2329 | 0.3184 | schematic, extracted N array |
 | booster_pm | at least 55 deg | 59.29 | 62.23 | 56.84 | schematic, extracted N array |
 | idle_current | at most 120 uA | 72.2 |  |  | schematic, extracted N array |
-| model_agrees | at most 0.3 percentage points |  |  |  | model against the schematic, extracted N array |
-| seq_bench | at most 0 |  |  |  | not built |
-| seq_reset | at most 0 |  |  |  | not built |
-| flow_setup | at least 0 ns |  |  |  | not built |
-| flow_hold | at least 0 ns |  |  |  | not built |
-| flow_violations | at most 0 |  |  |  | not built |
+| model_agrees | at most 0.3 percentage points | 0.04562 | 0.1905 | 0.1245 | model against the schematic, extracted N array |
+| seq_bench | at most 0 | 0 |  |  | sequencer RTL with the real-number model, Icarus |
+| seq_reset | at most 0 | 0 |  |  | sequencer RTL with the real-number model, Icarus |
+| flow_setup | at least 0 ns | 2.603 |  |  | routed sequencer, OpenROAD |
+| flow_hold | at least 0 ns | 0.1784 |  |  | routed sequencer, OpenROAD |
+| flow_violations | at most 0 | 0 |  |  | routed sequencer, OpenROAD |
 | overstress | at most 0 | 0 | 0 | 340 | schematic, extracted N array |
 | comp_overstress | at most 0 | 0 | 0 | 338 | schematic, extracted N array |
 | settle | at most 100 ppm | 32.26 | 27.01 | 56.55 | schematic, extracted N array |
@@ -210,7 +210,7 @@ The unit current and its integral non-linearity against the end-point line, in m
 The droop_curve bench refreshes cell 0 of the extracted N array and one P memory cell (rq_pcore, schematic, with its controls driven at vddh level in place of its level shifters) from a 31.25 uA bench reference, and reads each held current at ten hold times at tt and 85 C, nominal devices. A read selects the cell for 1.5 to 2 us with its drain held as in delivery. The hold time runs from the opening of the sampling switch. The lone P cell has no other switches on its sampling bus, so its droop can differ from P_0's in the pair bench, and both stay about two orders below the N cell's. The row itself (droop_85c) is judged by the pair and narray benches at every corner.
 
 <!-- droop: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-droop_curve bench run by make datasheet beside run F, .ci/run on a clean clone of commit bd18bff.
+droop_curve bench run by make datasheet beside run G, .ci/run on a clean clone of commit 233187d.
 
 | read | N cell 0: hold (us) | change (%) | P cell: hold (us) | change (%) |
 |---|---|---|---|---|
@@ -243,7 +243,13 @@ The pair bench runs one cell pair through the real output stage, once refreshed 
 The model bench runs the real-number model through 1000 pulses with the discharge switch disabled and writes the electrode voltage after each pulse.
 
 <!-- residual: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-Run F, .ci/run on a clean clone of commit bd18bff holds no model runs, so the residual curve is not drawn.
+![Residual electrode voltage](plots/residual.png)
+
+| corner | model runs | pulses | residual after the last pulse, range over the runs (mV) |
+|---|---|---|---|
+| tt | 20 | 1000 | -20.38 to 75.51 |
+| ss_cold | 20 | 1000 | -116.6 to 81.8 |
+| ff_hot | 20 | 1000 | 112.2 to 180.4 |
 <!-- end of residual -->
 
 ## Noise
@@ -282,8 +288,8 @@ The supply current between pulses is the current from vdd and vddh together over
 ## Not covered
 
 <!-- open: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-- Rows without a figure in run F, .ci/run on a clean clone of commit bd18bff: qmis_model_100us, model_agrees, seq_bench, seq_reset, flow_setup, flow_hold, flow_violations.
-- Rows missed in run F, .ci/run on a clean clone of commit bd18bff: overstress at ff_hot (340, at most 0), comp_overstress at ff_hot (338, at most 0), startup_overstress at ff_hot (344, at most 0).
+- Rows without a figure in run G, .ci/run on a clean clone of commit 233187d: none.
+- Rows missed in run G, .ci/run on a clean clone of commit 233187d: overstress at ff_hot (340, at most 0), comp_overstress at ff_hot (338, at most 0), startup_overstress at ff_hot (344, at most 0).
 <!-- end of open -->
 
 - The overstress rows count every excursion past a device's rating that lasts 10 ns or more. At vddh = 5.5 V every thick-oxide gate driven rail to rail sits on its 5.5 V rating, and excursions of microvolts are counted there.
