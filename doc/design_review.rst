@@ -10,13 +10,20 @@ the whole channel was then reviewed from its netlists, its sequencer and the
 waveforms of a clean-clone CI run, which gave findings 9 to 14. Their repairs
 changed circuits, benches and the sequencer within the plan, whose rules for
 the idle x nodes, the parked nout, the discharge held until the next trig and
-the CPU table they follow. The architecture was not changed again, so it was
-not reviewed again.
+the CPU table they follow. The real-number model, the sequencer's testbench and
+reset test, the flow and their planted faults were then read by one more
+reviewer who had no part in them, against the specification and the plan. That
+reading covered the one departure from the plan's wording, where the model and
+channel benches run a cut of the pair bench's calibrate-and-hold deck (without
+the plain mirrors and the two phases, with a read of T's hold at the end), and
+gave findings 15 to 18, all minor. It compiled and ran the Icarus benches, 17
+changed copies of the sequencer and the model with one parameter at a time
+against hand calculation, and ran no ngspice, signoff or flow.
 
 Each row gives the failing case, its severity, the fix, the test or run that
 covers it, and the figure that run gives now. Unless a row says otherwise, the
-present figures come from run E, a clean-clone `.ci/run` of commit 03a48bf (the README names it), on the schematic
-with the capacitance-only extraction of the drawn N array. What was read only in run A, of commit db85cb2, says so.
+present figures come from run G, a clean-clone `.ci/run` of commit 233187d (the README names it), on the schematic
+with the capacitance-only extraction of the drawn N array. Every figure that run E of commit 03a48bf also gave is the same in run G to the last digit. What was read only in run A, of commit db85cb2, says so.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +78,7 @@ with the capacitance-only extraction of the drawn N array. What was read only in
      - A settle slot runs each path into the dump before its phase; the out
        transmission gate alone makes both edges; the gap is two slots or more.
      - qmis_channel_20us; seq_bench (the settle slot before each phase, the out gate inside the path's slots at both edges, two gap slots or more)
-     - qmis_channel_20us 0.093% tt, 0.129% ss_cold, 0.239% ff_hot on the extracted array; the stretch row is met at tt. seq_bench (run S of the README): no failure in 397,559 checks over 69 frames on the ideal model.
+     - qmis_channel_20us 0.093% tt, 0.129% ss_cold, 0.239% ff_hot on the extracted array; the stretch row is met at tt. seq_bench (run G): no failure in 397,559 checks over 69 frames on the ideal model.
    * - 6
      - The droop row as first planned never saw P_0's held current right after
        its refresh.
@@ -105,7 +112,7 @@ with the capacitance-only extraction of the drawn N array. What was read only in
        it takes trig, and ignores trig until the frame ends.
      - tests/cases/seq_capture_tb.sv (in the project's tests), and seq_bench,
        which changes every pin and pulses trig in each mode of a frame
-     - 2 frames, 0 of 170 slots differ; seq_bench (run S) no failure, with the trig and pin changes at nine points of a frame
+     - 2 frames, 0 of 170 slots differ; seq_bench (run G) no failure, with the trig and pin changes at nine points of a frame
    * - R2
      - The model could treat the transfer cell's error, which every N cell
        shares, as independent spread and divide it by the square root of 32.
@@ -116,8 +123,10 @@ with the capacitance-only extraction of the drawn N array. What was read only in
        which split T's error from N_0's in either order and check that e_t
        alone moves the model's mismatch in full
      - T's error is read on the dump at the end of the model's deck and
-       enters every N cell in full: e_t from -0.12 to -0.01% at tt, seeds 1
-       to 3 (model bench, commit 1751895)
+       enters every N cell in full: e_t from -0.19 to -0.01% at tt, -0.22 to
+       +0.01% at ss_cold and -0.29 to -0.19% at ff_hot over 20 seeds each;
+       qmis_model_100us at most 0.076% tt, 0.117% ss_cold, 0.181% ff_hot, and
+       model_agrees 0.046, 0.190 and 0.125 points
    * - R3
      - Booster phase margin judged at 1 mA alone, while one cell lowers the
        cascode's gm about seven times against the same capacitance on xn.
@@ -185,7 +194,7 @@ with the capacitance-only extraction of the drawn N array. What was read only in
        closes.
      - tests/cases/seq_reset_tb.sv (reset in each mode, then every line), in
        the project's tests
-     - the reset test makes 1,555 checks with no miss, and the capture test none in 170 slots; seq_bench (run S), which asserts reset in each of ten modes with dis_en set and clear and follows the discharge between frames, no failure; seq_reset counts no unknown output from a power-up with every register and input unknown.
+     - the reset test makes 1,555 checks with no miss, and the capture test none in 170 slots; seq_bench (run G), which asserts reset in each of ten modes with dis_en set and clear and follows the discharge between frames, no failure; seq_reset counts no unknown output from a power-up with every register and input unknown.
    * - 14
      - CPU: a whole-channel frame took 805 s at tt and a pair run 80 to 130 s,
        152 CPU-minutes in all before comp's second frame and the drawn array.
@@ -199,3 +208,41 @@ with the capacitance-only extraction of the drawn N array. What was read only in
        a digital source.
      - .ci/run's printed wall and user time, the README's CPU table
      - run E took 1,606 s of wall time and 120.2 CPU-minutes of user time, against 35 minutes and 140 (run A: 1,897 s and 153.6); a frame takes 494 s at tt and comp 1,046 s. A pair run at tt took 21 s of analysis with two other simulations on the machine and 22 to 34 s among eight runs in run E, against its 30 s.
+   * - 15
+     - Flow at its slow corner: at 1.60 V the kit's cells are slower cold than
+       hot (buf_1 rise 0.27 against 0.24 ns, dfrtp_1 0.753 against 0.728 ns),
+       so ss_100C_1v60 is not the slowest end of 0 to 85 C.
+     - minor
+     - The flow's slow view is ss_n40C_1v60; the fast one stays ff_n40C_1v95.
+     - flow_setup, flow_hold
+     - setup slack 2.60 ns and hold slack 0.178 ns, the worse of the two
+       corners (run G); 3.60 and 0.19 ns with the hot slow view
+   * - 16
+     - Routed sequencer: the clock's edge at its input pin reached the first
+       two clock buffers at 1.51 and 1.50 ns against the library's 1.5 ns, and
+       no row counts slew.
+     - minor
+     - The chip's clock must have edges of 1.2 ns or less, in the SDC and in
+       the datasheet's pins; the flow bench prints its slew and capacitance
+       violations beside the routing count.
+     - the flow bench's slew_violations and cap_violations (printed, no row)
+     - 0 and 0 (run G)
+   * - 17
+     - After reset with dis_en low, the discharge stays closed until the first
+       trig.
+     - minor
+     - None in the logic: it removes the charge that a reset in the middle of
+       a phase leaves on the electrode. The README and the datasheet say so.
+     - seq_bench, which expects it
+     - no failure (run G)
+   * - 18
+     - The planted fault that moves the model patched only the drawing of the
+       N array, so it counted as a layout fault beside the one in rq_narray's
+       configuration.
+     - minor
+     - The model's fault is now a slip in a schematic: the switch that parks
+       sbus_n has its source on vss instead of vgn. It moves the model's N
+       droop and is caught by droop_85c.
+     - the faults check of runquil
+     - caught (run H); on the patched copy at ff_hot, N_0's droop is 3.79%
+       and the model's qmis_pct 1.35 and 1.92% at seeds 1 and 2

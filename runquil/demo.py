@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "runquil.sim.channel" / "spec" / "channel" / "tt"
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "runquil" / "spec" / "channel" / "tt"
-PLOT = ROOT / "doc" / "plots" / "channel_tt.png"
+PLOT = ROOT / "build" / "demo" / "channel_tt.png"
 TITLE = "One frame at tt: 96 refresh slots, then 1 mA for 20 us each way (schematic, extracted N array)"
 POLL_S = 15
 POLLS = 600

@@ -48,15 +48,16 @@ Between frames the dump holds nout at vmid, xp is parked on vddh and xn on a dio
 
 Every figure below names its run. Unless a line says otherwise, the netlist is the schematic of every block with the capacitance-only extraction of the drawn N array wherever a bench holds the array.
 
-- E: `.ci/run` on a clean clone of commit 03a48bf on this 8-core machine, with nothing else running, which runs `signoff run` on `signoff/runquil.toml` and `signoff/rq_narray.toml`: every row at tt, ss_cold and ff_hot, with the mismatch seeds that a row asks for.
+- G: `.ci/run` on a clean clone of commit 233187d on this 8-core machine, with nothing else running during its rows, which runs `signoff run` on `signoff/runquil.toml` and `signoff/rq_narray.toml`: every row at tt, ss_cold and ff_hot, with the mismatch seeds that a row asks for. Every figure that run E also gave is the same to the last digit.
+- H: the same on commit 2c2a4d4, after the model's planted fault moved to the park of sbus_n; its times are the CPU section's.
+- E: the same on commit 03a48bf, before the model, the sequencer's testbench and the flow; the CPU section compares it.
 - A: the same on commit db85cb2, before the pair deck was shortened, the stab deck's idle hold gates were given their level and the sequencer's clock was made digital; the CPU section and the review table compare it.
 - B: `make crossings`, each block's shortest bench at six crossed corners, nominal devices (see Crossed corners).
 - B2: the stab and pair benches again at the six crossed corners on commit 43bc616 (see Crossed corners).
 - C: `make extract-rc`, the pair bench on the array extracted with and without wire resistance (see Drawn N array).
 - D: the channel and start-up benches at ff_hot on five trial changes of the circuits (`doc/failures.md`, Device ratings at vddh = 5.5 V).
-- S and F: the sequencer's testbench and the OpenROAD flow (see Sequencer testbench and flow).
 
-The table gives each row's worst figure at each corner from run E, with mismatch samples and the 85 C runs folded into their corner. It is written by `python3 -m runquil.results` from the runs' values.
+The table gives each row's worst figure at each corner from run G, with mismatch samples and the 85 C runs folded into their corner. It is written by `python3 -m runquil.results` from the runs' values.
 
 <!-- results: written by python3 -m runquil.results from the runs named above; edit that, not this table -->
 | row | limit | tt | ss_cold | ff_hot | netlist |
@@ -86,9 +87,9 @@ The table gives each row's worst figure at each corner from run E, with mismatch
 | rq_narray: droop_85c | at most 1 % | 0.2265 | 0.2085 | 0.2422 | extracted N array alone |
 <!-- end of results -->
 
-The overstress rows and the start-up row's count are open at ff_hot only. At vddh = 5.5 V every thick-oxide gate driven rail to rail sits exactly on its 5.5 V rating, and the scan counts excursions of microvolts that last 10 ns or more. Five attempts at them are recorded in `doc/failures.md` (Device ratings at vddh = 5.5 V), with the reason the count cannot reach zero in this architecture. The stretch row, qmis_stretch, is met at tt (0.093%). The digital clock of run E moved the whole-channel figures by up to 0.08% against run A (i_ano_ma at ff_hot from 0.99810 to 0.99886 mA, with the same circuits), so those figures are settled to about 0.1% at the decks' reltol of 1e-3; every row they carry has at least 0.6 points of margin, except the stretch row.
+The overstress rows and the start-up row's count are open at ff_hot only. At vddh = 5.5 V every thick-oxide gate driven rail to rail sits exactly on its 5.5 V rating, and the scan counts excursions of microvolts that last 10 ns or more. Five attempts at them are recorded in `doc/failures.md` (Device ratings at vddh = 5.5 V), with the reason the count cannot reach zero in this architecture, and each has its record under `doc/attempts/`, which the three rows name as out of reach; the sign-off prints them as unmet and recorded as out of reach. The stretch row, qmis_stretch, is met at tt (0.093%). The digital clock of run E moved the whole-channel figures by up to 0.08% against run A (i_ano_ma at ff_hot from 0.99810 to 0.99886 mA, with the same circuits), so those figures are settled to about 0.1% at the decks' reltol of 1e-3; every row they carry has at least 0.6 points of margin, except the stretch row.
 
-Further figures from run E:
+Further figures from run G:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -99,11 +100,11 @@ Further figures from run E:
 | start-up overstress, vddh first and vdd first | 0, 0 | 0, 0 | 344, 262 |
 | booster_pm, lowest of the four (deg) | 59.3 | 62.2 | 56.8 |
 
-The pair bench also reports the charge mismatch of the same cell pair with plain mirrors in place of refresh (mirror_qmis_pct, no row): 13.6 to 17.5% over the 33 runs of run E, against at most 0.20% refreshed. The planted circuit fault (the P sampling switch at the kit's minimum width) was caught by the settle row in run E, and the planted layout fault by LVS.
+The pair bench also reports the charge mismatch of the same cell pair with plain mirrors in place of refresh (mirror_qmis_pct, no row): 13.6 to 17.5% over the 33 runs of run G, against at most 0.20% refreshed. In run H the faults check caught each planted fault: the P sampling switch at the kit's minimum width by the settle row, sbus_n's park on vss by the droop row, the second path settled one gap slot late by the sequencer's testbench, and in rq_narray's configuration the plate off its source by LVS.
 
-![One frame at tt](doc/plots/channel_tt.png)
+![One frame at tt](doc/plots/frame_tt.png)
 
-The plot is the electrode's current and voltage over one frame of run E's channel bench at tt: the supply ramp, the 96 refresh slots, the settle slot, 20 us of cathodic current, the 2 us gap and 20 us of anodic current, then the discharge.
+The plot is the electrode's current and voltage over one frame of run G's channel bench at tt: the supply ramp, the 96 refresh slots, the settle slot, 20 us of cathodic current, the 2 us gap and 20 us of anodic current, then the discharge.
 
 ## Drawn N array
 
@@ -179,12 +180,13 @@ The model bench runs the deck at the run's corner and seed, prints the parameter
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model qmis_pct, seeds 1 to 3 (%) | 0.029 to 0.076 | 0.052 to 0.082 | 0.143 to 0.175 |
-| model vres_mv, seeds 1 to 3 | 29 to 76 | -78 to 82 | 143 to 174 |
-| channel agree_pp, nominal (percentage points) | 0.046 | | |
-| CPU of one model run, seed 1 (s) | 16.5 | | 22.7 |
+| model qmis_pct over 20 seeds (%) | 0.002 to 0.076 | 0.001 to 0.117 | 0.113 to 0.181 |
+| model vres_mv over 20 seeds | -20 to 76 | -117 to 82 | 112 to 180 |
+| model's signed mismatch at the channel's pins, nominal (%) | -0.048 | +0.061 | -0.115 |
+| whole channel's signed mismatch (%) | -0.093 | -0.129 | -0.239 |
+| agree_pp (percentage points) | 0.046 | 0.190 | 0.125 |
 
-The model figures come from `signoff sim signoff/runquil.toml model --corner C --samples 3` at each corner on commit 1751895 (schematic with the extracted N array), and agree_pp from the channel bench at tt on the same commit (model -0.048%, whole channel -0.093%). The channel bench was not run at ss_cold or ff_hot. The model at the channel's pins, with its parameters from a nominal run of the model's deck at those corners, gives +0.061% at ss_cold and -0.115% at ff_hot, against -0.131% and -0.240% from run E's phase currents, 0.19 and 0.12 points apart. The CPU times are user time of `python3 -m runquil.model` alone, about 10 s of it ngspice at tt, with three to four other simulations on the machine.
+The figures come from run G, on the schematic with the extracted N array. A model run took 34 s of wall time on average among eight simulations, of which 23 s was ngspice's analysis of the deck (1,140 to 1,200 timepoints) and about 7 s the two vvp runs, the 1000-pulse train most of it. The model has no edge charge of the out gate and no booster recovery, which is the largest part of agree_pp. The cut deck's droop was compared with the whole pair deck's at tt only, and T's droop is taken equal to P_0's (k_p) when T's read is carried back to its opening; neither was checked at ff_hot.
 
 The planted circuit fault that moves the model (`tests/faults/npark_on_vss.patch`) puts the source of the switch that parks sbus_n on vss instead of vgn, so every off N sampling switch holds its cell's whole gate voltage at zero gate drive. In the pair bench at ff_hot and 85 C (nominal devices, `signoff sim` on the patched copy) N_0's droop over its hold is 3.79% against 0.23% without it, and the droop_85c row fails, which is how the faults check catches it in three pair runs. The model takes that droop from its deck: at ff_hot, seeds 1 and 2, k_n is 132 to 196 per second against about 0.2, and qmis_pct 1.35 and 1.92% against 0.14 to 0.17%. A first fault of this kind, each N cell's nfet dummy wired to the switch's own phase, moved e_n by about 1.1 points and the model's qmis_pct to 1.15% at tt, but the faults check reran the model row's 60 runs for it at two jobs, 16 minutes of wall time in run G, so it was replaced. A fault in the P cells is not seen by the model or the channel: T carries it into every N cell (`doc/failures.md`, Real-number model).
 
@@ -195,7 +197,7 @@ Three commands set up and run the project, from its root:
 ```
 make all      # the sequencer, the model's frame bench, the generated netlists and the drawn N array (build/layout/rq_narray.gds)
 make test     # the project's tests (pytest)
-make demo     # the whole channel at tt (about 10 minutes): shows its progress, prints its figures, writes doc/plots/channel_tt.png
+make demo     # the whole channel at tt (about 10 minutes): shows its progress, prints its figures, writes build/demo/channel_tt.png
 make datasheet RUN=build/signoff RUN_NAME="G, .ci/run on a clean clone of ..."
               # the datasheet's plots and tables from a finished sign-off's runs, after the droop-curve and noise benches (about 40 s)
 ```
@@ -244,11 +246,11 @@ The testbench `benches/seq_tb.sv` drives rq_seq and the real-number channel mode
 
 In reset every select, sampling switch, path and the out gate must be open and the dump on, and with dis_en set the discharge must be on. The reset test `benches/seq_unknown_tb.sv` starts with rst_n and every input unknown and the clock running, asserts rst_n before the first rising edge, gives the inputs their levels while reset is held, releases it and runs a frame. It counts the output bits that are X or Z 250 ns into each half period over 6 slots of reset and 200 slots after the release, and prints `reset_unknown`. Reset is asserted ahead of every clock edge because Icarus takes an unknown condition as false, and an edge with rst_n unknown would hide a register that reset leaves out.
 
-`flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) on `rtl/rq_seq.sv` with `flow/config.mk` and `flow/rq_seq.sdc`, in a work folder outside the sources (`$SIGNOFF_DIR/flow` in the flow bench, `build/flow` with `make flow`). It repairs and times two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), which are the kit's nearest views around the core's 1.62 to 1.98 V and 0 to 85 C.
+`flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) on `rtl/rq_seq.sv` with `flow/config.mk` and `flow/rq_seq.sdc`, in a work folder outside the sources (`$SIGNOFF_DIR/flow` in the flow bench, `build/flow` with `make flow`). It repairs and times two corners, slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V), the kit's nearest views around the core's 1.62 to 1.98 V and 0 to 85 C. At 1.60 V the cells are slower cold than hot, so the cold view is the slow one.
 
 | constraint | value | reason |
 |---|---|---|
-| clock | 1000 ns, 1.5 ns transition, 0.25 ns uncertainty | the 1 MHz clock with the edges that the whole-channel benches give it |
+| clock | 1000 ns, 1.2 ns transition, 0.25 ns uncertainty | the 1 MHz clock; the chip's clock driver must give edges of 1.2 ns or less |
 | derate | 0.95 early, 1.05 late | the specification's 5% |
 | inputs | 300 ns at most and 1 ns at least after the rising edge, driven by a buf_2 | pins from the chip's registers on the same clock |
 | lines to the analog blocks | 0.2 pF, settled within 10 ns of the edge that moves them and never ahead of it | a level shifter or a switch gate at the far end of an array up to 0.9 mm long |
@@ -258,17 +260,18 @@ In reset every select, sampling switch, path and the out gate must be open and t
 
 The sampling lines come from latches that are open while clk is low, each followed by an AND gate with clk, as in a clock gate. Their edges are timed from the clock through the AND gates. The paths from the latches through the AND gates to the ports are false paths, because a latch output passes its gate only while the latch is closed, and each latch's setup to the rising edge stays timed. Since the resizer counts the gated lines as clock nets and never repairs them, every port gets a buf_4 when the flow buffers its ports.
 
-Two runs give the figures below, with nothing else of the project running. S: `signoff sim signoff/runquil.toml seq` on commit 102891a, with the model as taken from its own branch (Icarus, no analog corner). F: `make flow` (`python3 -m runquil.flow`) with the flow settings of commit fa70f2c, 4 min 10 s of wall time and 6 min 7 s of user CPU on two threads. `signoff sim signoff/runquil.toml flow` on commit 04202c8 printed the same figures to the last digit in 4 min 23 s of wall time and 6 min 28 s of user CPU. The slack of each corner alone comes from OpenSTA on run F's routed block and its extracted parasitics, with one corner loaded at a time and propagated clocks, outside the bench.
+The figures below come from run G, where the seq bench took 4 s of wall time and the flow bench 251 s of wall time and 5.6 CPU-minutes on two threads. The slack is the worse of the two corners, as the flow bench prints it.
 
-| figure | slow | fast | worst, as the flow bench prints it | row |
-|---|---|---|---|---|
-| setup slack (ns) | 3.60 | 7.15 | 3.60 | flow_setup, at least 0 |
-| hold slack (ns) | 0.52 | 0.20 | 0.19 | flow_hold, at least 0 |
-| routing DRC violations | | | 0 (858, 397, 344, 54, 2, 2 and 0 in the router's passes) | flow_violations, at most 0 |
-| failed checks of the testbench (run S) | | | 0 of 397,559 in 69 frames | seq_bench, at most 0 |
-| unknown output bits (run S) | | | 0 in 413 samples | seq_reset, at most 0 |
+| figure | run G | row |
+|---|---|---|
+| setup slack (ns) | 2.60 | flow_setup, at least 0 |
+| hold slack (ns) | 0.178 | flow_hold, at least 0 |
+| routing DRC violations | 0 | flow_violations, at most 0 |
+| slew and capacitance violations | 0 and 0 | none |
+| failed checks of the testbench | 0 of 397,559 in 69 frames | seq_bench, at most 0 |
+| unknown output bits | 0 in 413 samples | seq_reset, at most 0 |
 
-The routed block (run F) is 208 x 208 um, with 1,964 cells and 16,945 um2 of cell area besides the fill: 125 flip-flops and 65 latches, 601 logic gates, 313 clock buffers, most of them on the 65 gated sampling lines, 246 port and hold buffers and 539 tap cells. The hold repair added 82 buffers on the inputs, whose 1 ns minimum delay is shorter than the clock's insertion delay. The flow's only electrical violations are at the first two clock buffers, where the clock's 1.5 ns edge at the input pin arrives at 1.51 and 1.50 ns against the library's 1.5 ns limit, so the chip's clock driver should give edges somewhat sharper than the benches' 1.5 ns.
+The routed block is 208 x 208 um, with 1,982 cells and 17,378 um2 of cell area besides the fill: 190 flip-flops and latches, 601 logic gates and 28 inverters, 361 clock buffers and inverters, most of them on the 65 gated sampling lines, 263 port and hold buffers and 539 tap cells. The hold repair buffers the inputs, whose 1 ns minimum delay is shorter than the clock's insertion delay. With the clock's 1.2 ns edge at its pin the flow reports no slew or capacitance violation; a 1.5 ns edge put the first two clock buffers at 1.51 and 1.50 ns against the library's 1.5 ns. With the hot slow view (ss_100C_1v60) the worst setup slack was 3.60 ns, against 2.60 ns with the cold one, which is the slower at 1.60 V.
 
 ![The routed sequencer](doc/plots/rq_seq_routed.png)
 

@@ -61,7 +61,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 ## Device ratings at vddh = 5.5 V
 
-With vddh at 5.5 V (ff_hot, and the crossed corners at the high supplies) every thick-oxide gate that is driven rail to rail sits exactly on its 5.5 V rating, and the overstress rows count an excursion past it however small once it lasts 10 ns. The design counted 338 devices in the channel bench at ff_hot (worst 44.7 mV on xpkp), 335 in comp and 238 (vddh first) and 14 (vdd first) in the start-up bench in run A of the README, none at tt or ss_cold and none at the crossed corners with vddh at 4.5 V. With the sequencer's clock a digital source (run E, the same circuits) the counts are 340, 338, 344 and 262. In the vdd-first order of run E nearly all of them are 10 uV or less past the rating, for 25 to 160 ns at 12.03 us as vddh ends its ramp; the clock changes the deck's timepoints there, and the two runs' excursions were not compared device by device. Five attempts were made, each run in the start-up bench and the channel bench at ff_hot (schematic with the extracted N array, nominal devices). Attempts 1 and 2 started from the present design, and each later one adds to an earlier one, as it says. Each attempt has its record in `doc/attempts/overstress-1.md` to `overstress-5.md`, which the three rows name as out of reach.
+With vddh at 5.5 V (ff_hot, and the crossed corners at the high supplies) every thick-oxide gate that is driven rail to rail sits exactly on its 5.5 V rating, and the overstress rows count an excursion past it however small once it lasts 10 ns. The design counted 338 devices in the channel bench at ff_hot (worst 44.7 mV on xpkp), 335 in comp and 238 (vddh first) and 14 (vdd first) in the start-up bench in run A of the README, none at tt or ss_cold and none at the crossed corners with vddh at 4.5 V. With the sequencer's clock a digital source (run E, the same circuits) the counts are 340, 338, 344 and 262. In the vdd-first order of run E nearly all of them are 10 uV or less past the rating, for 25 to 160 ns at 12.03 us as vddh ends its ramp; the clock changes the deck's timepoints there, and the two runs' excursions were not compared device by device. Five attempts were made, each run in the start-up bench and the channel bench at ff_hot (schematic with the extracted N array, nominal devices). Attempts 1 and 2 started from the present design, and each later one adds to an earlier one, as it says. Each attempt has its record in `doc/attempts/overstress-1.md` to `overstress-5.md`, which the three rows name as out of reach. The rows first named the attempts as text, which the sign-off reads as file names (run G: "there is no file attempt 1, ..."), so each attempt became a file.
 
 1. **Steps cut at their source.** sbus_p floated at 0.82 V until the first P slot and then rose by 3.5 V, which lifted the off sampling switches' gates (smp_low) 13.4 mV above vddh for 15 ns in all 33 cells, and xp stepped between its park at vddh and its regulated level. sbus_p was parked through a pfet on a P memory replica at 1 uA while iso_p is open, and xp on a second vrefp follower with 2 pF. The first-slot kick fell to 1.4 mV and xpkp's 44.7 mV went, but the channel count rose to 341 (worst 27.5 mV, the IDAC's ls) and the start-up counts to 271 and 215, since both park nodes settle for about a microsecond after each vddh ramp and move the held gates with them.
 2. **Stiffer shifter outputs.** The loads of rq_ls became 0.84/0.5 um, four times stronger, with 4/0.15 um thin pull-downs, 8/0.5 um cascodes and a 1 and 2 um input inverter, so the pull-down stays five times the load at ss_cold. The edges fell from 1.3 to 0.46 ns at ff_hot, the channel count from 338 to 329 (the latches of the output stage's and the discharge switch's shifters, whose kicks now end within 10 ns) and the start-up count with vddh first from 238 to 94, with the worst excursion unchanged at 44.7 mV. The channel's currents moved (i_cat_ma 0.99648 to 0.99788, qmis_pct 0.216 to 0.175 at ff_hot), and with its wake device unchanged the shifter woke with out high at ff_hot with 40 fF on outb. A 0.84/0.5 um wake device mends the wake, and with it the start-up counts are 236 and 14 and the channel count is again 329 (worst 44.7 mV on xpkp for 10.6 ns).
@@ -76,6 +76,8 @@ None was kept, since none lowered the counts without moving another figure or br
 - **Model train too slow in Icarus.** The first model took 42 s of vvp for the 1000-pulse train at 100 us phases, against 3.2 to 4.5 s for the sequencer alone. It integrated the electrode in 1 us steps with a wake-up at each, used automatic tasks, and one process watched the whole smp vectors, so every sampling edge cost a scan of the bits. The tasks are now static, each step of up to 10 us is solved exactly for a current that is linear in time, each sampling line has its own process, and the sums of the selected cells are formed only when the output gate closes. The train takes 5.0 s, and its final electrode voltage moved by about 1e-9 relative.
 - **Planted fault in the P cells cancelled by T.** The P cell's dummy driven by the switch's own gate line moved e_p from -0.19% to -3.78% and T's e_t from -0.09% to -3.69% (model bench at tt, nominal devices, on the whole pair deck), and qmis_pct from 0.038% to 0.036%. T carries every error that it shares with the P cells into each N cell, so the charges of both phases move together and the model, like the channel, shows nothing. The model's fault is planted in the drawn N cells instead (the nfet dummy wired to the switch's own phase, in the schematic and the drawing), which moves only e_n: qmis_pct 1.15% at tt, seed 1, against 0.029% without it.
 
+- **Planted fault too dear to catch.** The first fault that moved the model, each N cell's nfet dummy wired to the switch's own phase, was caught by the model's row (qmis_pct 1.15% at tt against 0.03%), but the faults check reran that row's 60 model runs at two jobs for it: 962 s of run G's faults check, and 2,744 s and 189.2 CPU-minutes for the whole of run G against 40 minutes and 180. The model's fault is now the park of sbus_n wired to vss, which moves the model's N droop and is caught by droop_85c in three pair runs.
+
 ## Sequencer
 
 - **Sampling lines timed from the wrong edge.** With one output delay on every line, referred to the rising edge, a sampling line's fall, which the falling edge makes through the AND gate, was checked against the next rising edge, and the latches' outputs were timed through the AND gates as data. The synthesized netlist showed -497 ns of setup slack at the slow corner with ideal clocks. Each sampling edge is now constrained from the clock edge that makes it, and the paths from the latches through the gates to the ports are false paths, while each latch's setup to the rising edge stays timed: +3.2 ns on the same netlist.
@@ -83,6 +85,9 @@ None was kept, since none lowered the counts without moving another figure or br
 - **Routing congestion.** At CORE_UTILIZATION 35 the clock tree of the 65 gated sampling lines and 82 hold buffers took the cell area from 10,763 to 16,980 um2, 72% of the core. Global routing needed extra iterations, and the detailed router still had 2,506 violations halfway through its second pass, when the run was stopped. At CORE_UTILIZATION 20 the cells take 40% of the core, and with the two entries below the flow routes with no violation in 4 min 10 s (6 min 7 s of CPU).
 - **Clock nets the router could not clear.** With about 400 clock nets (every line that the gated clock reaches) held to met3 and above, global routing ran 30 extra passes to remove overflow at the block's edges, where the ports sit. With them allowed on met1, the tree's default wide and spaced rule left 9 violations, spacing errors and shorts on clock wires on met1 and met2, after 13 min of detailed routing (20 min of CPU), when the run was stopped. The flow now lets clock nets use met1 (MIN_CLK_ROUTING_LAYER) and builds the tree with no such rule (CTS_ARGS with -apply_ndr none), which a 1 MHz clock does not need: global routing needs no extra pass and the detailed router reaches 0 violations in its seventh pass.
 - **Slow edges on the sampling lines.** The flow buffered the ports of the gated sampling lines with clock delay buffers (clkdlybuf4s15_1), which drove the 0.2 pF loads with edges of up to 3.4 ns against the library's 1.5 ns limit: 99 slew and 97 capacitance violations after global routing. The resizer counts these nets as clock nets and never repairs them. The flow now buffers every port with a buf_4 (BUFFER_PORTS_ARGS), and no output is left with a slew or capacitance violation.
+
+- **Slow corner hot at 1.60 V.** The flow timed its slow corner with ss_100C_1v60, but at 1.60 V the cells are slower cold (buf_1 rise 0.27 against 0.24 ns). The slow view is now ss_n40C_1v60: worst setup slack 2.60 ns against 3.60 ns, hold 0.178 ns against 0.19 ns.
+- **Clock edge on the library's limit.** With a 1.5 ns edge at the clock pin the first two clock buffers saw 1.51 and 1.50 ns against the library's 1.5 ns (two slew violations, and 0.51 ns over with the first 2 ns edge). The constraints now give the pin a 1.2 ns edge, which the chip's clock driver must meet, and the flow reports no slew violation.
 
 ## Open
 
