@@ -207,7 +207,7 @@ with the capacitance-only extraction of the drawn N array. Every figure that run
        hold gates were given their held level, and the sequencer's clock became
        a digital source.
      - .ci/run's printed wall and user time, the README's CPU table
-     - run E took 1,606 s of wall time and 120.2 CPU-minutes of user time, against 35 minutes and 140 (run A: 1,897 s and 153.6); a frame takes 494 s at tt and comp 1,046 s. A pair run at tt took 21 s of analysis with two other simulations on the machine and 22 to 34 s among eight runs in run E, against its 30 s.
+     - run H took 1,920 s of wall time and 155.7 CPU-minutes of user time with the model's 60 runs, the flow and four planted faults, against 40 minutes and 180 (run E, before them: 1,606 s and 120.2; run A: 1,897 s and 153.6). A frame takes 515 s at tt and comp 976 s; a pair run 25 to 46 s and a model run about 34 s among eight runs, against their 30 and 35 s.
    * - 15
      - Flow at its slow corner: at 1.60 V the kit's cells are slower cold than
        hot (buf_1 rise 0.27 against 0.24 ns, dfrtp_1 0.753 against 0.728 ns),

@@ -74,24 +74,7 @@ def schedule():
 
 def reads(waves, slots):
     """The currents and voltages of the model's deck, in the pair bench's units."""
-    found, end = marks(slots)
-    time = waves.get("time")
-    need = {"dump": "i(vmid)", "into": "i(vielec)", "dac": "i(vidac)", "nout": "v(nout)", "elec": "v(elec)"}
-    missing = [name for name in need.values() if name not in waves]
-    if time is None or missing:
-        raise MeasureError(f"the run lacks {', '.join(missing) or 'time'}")
-    if time[-1] < end - 1e-9:
-        raise MeasureError(f"the run stops at {time[-1]:g} s, before the schedule's end at {end:g} s")
-    waves = {key: waves[name] for key, name in need.items()}
-
-    def second_half(mark, wave):
-        start, length, _ = found[mark]
-        return pair.average(time, waves[wave], start + length / 2 + 50e-9, start + length - 20e-9)
-
-    def sampled(mark):
-        start, _, window = found[mark]
-        return abs(pair.average(time, waves["dac"], start + window - 120e-9, start + window - 20e-9))
-
+    _, _, _, second_half, sampled = pair.readers(waves, slots)
     ua = 1e6
     held = {mark: abs(second_half(mark, "dump")) * ua for mark in ("p_early", "p_late", "n_early", "n_late", "t_late")}
     return {

@@ -213,8 +213,10 @@ def average(time, values, start, stop):
     return charge(time, values, start, stop) / (stop - start)
 
 
-def figures(waves, slots):
-    """Figures of one run, each a list: the judged ones and the currents that a model extracts from."""
+def readers(waves, slots):
+    """The schedule's marks, the run's time and waves by role, and the two ways a deck is read:
+    a wave averaged over the second half of a marked slot, and the IDAC's current over the
+    last 100 ns before a marked sampling switch opens."""
     found, end = marks(slots)
     time = waves.get("time")
     need = {"dump": "i(vmid)", "into": "i(vielec)", "dac": "i(vidac)", "nout": "v(nout)", "elec": "v(elec)"}
@@ -230,10 +232,15 @@ def figures(waves, slots):
         return average(time, waves[wave], start + length / 2 + 50e-9, start + length - 20e-9)
 
     def sampled(mark):
-        # the IDAC's current over the last 100 ns before the sampling switch opens
         start, _, window = found[mark]
         return abs(average(time, waves["dac"], start + window - 120e-9, start + window - 20e-9))
 
+    return found, time, waves, second_half, sampled
+
+
+def figures(waves, slots):
+    """Figures of one run, each a list: the judged ones and the currents that a model extracts from."""
+    found, time, waves, second_half, sampled = readers(waves, slots)
     held = {mark: abs(second_half(mark, "dump")) for mark in
             ("n_mirror", "p_mirror", "n_early", "p_early", "n_late", "p_late")}
     comp = {mark: abs(second_half(mark, "into")) for mark in ("p_comp", "n_comp")}

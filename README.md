@@ -10,6 +10,7 @@ Runquil is one biphasic current-stimulator channel for a wearable nerve-stimulat
 | output supply vddh | 4.5 | 5.0 | 5.5 | V |
 | temperature | 0 | 27 | 85 | C |
 | clock | | 1 | | MHz |
+| clock edge at the clk pin | | | 1.2 | ns |
 | reference current ibias | | 5 | | uA |
 | unit current (trim code 0 to 31) | 23.75 | 31.25 | 39.25 | uA |
 | cells per phase (n_cat + 1, n_ano + 1) | 1 | | 32 | |
@@ -296,22 +297,23 @@ The decks start from a supply ramp over 2 us, since the whole channel's operatin
 
 ## CPU time
 
-ngspice's analysis time of each run, as it reports it (rusage), from the logs of run E, where up to eight simulations ran at once on this 8-core machine. The idac, stab and narray decks print no rusage, so their entries are the wall time of each run from its deck to its log. Repeats under different load vary by up to a third, so the iteration counts are the better guide to a change.
+ngspice's analysis time of each run, as it reports it (rusage), from the logs of run G, where up to eight simulations ran at once on this 8-core machine. The idac, stab and narray decks print no rusage, so their entries are the wall time of each run from its deck to its log, and the seq and flow entries are wall time too. Repeats under different load vary by up to a third, so the iteration counts are the better guide to a change.
 
-| bench | one run at tt | the other corners | runs in a sign-off | time in run E |
+| bench | one run at tt | the other corners | runs in a sign-off | time in run G |
 |---|---|---|---|---|
-| channel | 494 s (10,754 timepoints, 59,460 iterations) | 550 s ss_cold, 496 s ff_hot | 3 | 26 min |
-| comp | 1,046 s (20,648 timepoints, 110,598 iterations, two frames) | 1,085 s ss_cold, 1,005 s ff_hot | 3 | 52 min |
-| pair | 22 to 34 s with mismatch, 34 s nominal at 85 C (8,022 iterations) | 29 to 38 s ss_cold, 24 to 39 s ff_hot | 33 (ten seeds at each corner, nominal at 85 C) | 17 min |
-| settle | 107 s | 111 s ss_cold, 119 s ff_hot | 3, and 3 more for the planted circuit fault | 6 min, and about 3 for the fault |
-| startup | 16 s and 14 s (two orders) | 18 and 16 s ss_cold, 19 and 14 s ff_hot | 3 | 2 min |
-| idac | 6 s a run (wall) | 8 s ss_cold, 9 s ff_hot | 30 | 4 min (wall) |
-| stab | 33 s (wall, eight AC sweeps) | 33 s ss_cold, 26 s ff_hot | 3 | 1.5 min (wall) |
-| narray | 25 s (wall) | 26 s ss_cold, 26 s ff_hot | 3 | 1.3 min (wall) |
-| seq | 4 s (wall, run S), no corners | | 1, and 1 more for the planted logic fault | not in run E |
-| flow | 6 min 7 s of CPU on two threads, 4 min 10 s wall (run F), no corners | | 1 | not in run E |
+| channel | 515 s (10,754 timepoints), and 29 s for the model's deck | 573 and 34 s ss_cold, 492 and 20 s ff_hot | 3 | 28 min |
+| comp | 976 s (20,648 timepoints, two frames) | 1,022 s ss_cold, 896 s ff_hot | 3 | 48 min |
+| pair | 25 to 36 s with mismatch, 42 s nominal at 85 C | 26 to 42 s ss_cold, 38 to 46 s ff_hot | 33 (ten seeds at each corner, nominal at 85 C) | 20 min |
+| model | 17 to 28 s of ngspice, and about 7 s of vvp (the 1000-pulse train) | 19 to 28 s ss_cold, 15 to 29 s ff_hot | 60 (20 seeds at each corner) | 23 min of ngspice, about 34 min in all |
+| settle | 112 s | 118 s ss_cold, 111 s ff_hot | 3, and 3 more for the planted circuit fault | 6 min, and about 5 for the fault |
+| startup | 14 s and 17 s (two orders) | 19 and 14 s ss_cold, 13 and 11 s ff_hot | 3 | 1.5 min |
+| idac | 11 s a run (wall) | 11 s ss_cold, 10 s ff_hot | 30 | 5 min (wall) |
+| stab | 43 s (wall, eight AC sweeps) | 51 s ss_cold, 28 s ff_hot | 3 | 2 min (wall) |
+| narray | about 25 s (wall) | about 25 s | 3 | 1.3 min (wall) |
+| seq | 4 s (wall), no corners | | 1, and 1 more for the planted logic fault | 0.1 min |
+| flow | 251 s (wall), 5.6 CPU-minutes on two threads, no corners | | 1 | 5.6 min |
 
-Run E took 1,606 s of wall time from clone to verdict and 120.2 CPU-minutes of user time, as `.ci/run` prints them, against the 35 minutes and 140 CPU-minutes that the plan allows this stage. Run A, the same command on commit db85cb2, took 1,897 s and 153.6 CPU-minutes, and two later clean-clone runs of the same design 180.1 and 199.8 CPU-minutes with the same figures, so the time of a run varies by up to a third with the machine's load. A repeat on commit bd18bff, whose only changes are a tidier pair schedule that writes the same slots and a stab source that drove nothing, gave the same values to the last digit in 1,246 s and 106.8 CPU-minutes. On a 2-core machine run E's work would take at least an hour.
+Run H took 1,920 s of wall time from clone to verdict and 155.7 CPU-minutes of user time, as `.ci/run` prints them, against the 40 minutes and 180 CPU-minutes allowed. Its spec check took 1,652 s, most of it waiting on comp, which the sign-off starts after the model's and the pair's runs, and its faults check 190 s. Run G, with the first fault of the model's row, took 2,744 s and 189.2 CPU-minutes, of which 962 s was the faults check rerunning the model's 60 runs at two jobs. Run E, before the model, the sequencer's testbench and the flow, took 1,606 s and 120.2 CPU-minutes. On a 2-core machine run H's work would take at least 78 minutes.
 
 Three changes since run A cut the time:
 

@@ -12,6 +12,7 @@ Before each pulse the sequencer refreshes, one cell per 1 MHz clock, 32 PMOS cel
 | output supply vddh | 4.5 | 5.0 | 5.5 | V |
 | temperature | 0 | 27 | 85 | C |
 | clock | | 1 | | MHz |
+| clock edge at the clk pin | | | 1.2 | ns |
 | reference current into ibias | | 5 | | uA |
 | unit current, trim code 0 to 31 | 23.75 | 31.25 | 39.25 | uA |
 | cells per phase | 1 | | 32 | |
