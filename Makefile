@@ -1,6 +1,7 @@
 BUILD := build
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all rtl netlists demo test crossings clean layout layout-png extract-rc datasheet seq flow flow-png
@@ -58,9 +59,10 @@ seq:
 flow:
 	$(PYTHON) -m runquil.flow
 
-flow-png: flow/render.py
+flow-png: layout/render.py
 	test -s $(BUILD)/flow/results/sky130hd/rq_seq/base/6_final.gds || $(MAKE) flow
-	klayout -zz -r flow/render.py -rd gds=$(BUILD)/flow/results/sky130hd/rq_seq/base/6_final.gds -rd png=doc/plots/rq_seq_routed.png
+	klayout -zz -r layout/render.py -rd whole=1 -rd layers=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp \
+	  -rd gds=$(BUILD)/flow/results/sky130hd/rq_seq/base/6_final.gds -rd png=doc/plots/rq_seq_routed.png
 
 # The pair bench at tt, nominal devices, at 27 C and at 85 C, with the array extracted with
 # wire resistance and without it, and the shift of the held currents and the mismatch.

@@ -1,15 +1,18 @@
-# Renders the drawn N array to a PNG: the whole row above, three columns at its centre below.
-# Run as: klayout -zz -r layout/render.py -rd gds=GDS -rd png=PNG
+# Renders a layout to a PNG. The drawn N array gets the whole row above and three columns at
+# its centre below; with whole=1 (the routed sequencer) the whole block is drawn as one square.
+# Run as: klayout -zz -r layout/render.py -rd gds=GDS -rd png=PNG [-rd whole=1 -rd layers=LYP]
 import os
 
 import pya
 
 gds = globals().get("gds") or "build/layout/rq_narray.gds"
 png = globals().get("png") or "doc/plots/rq_narray_layout.png"
-layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+layers = globals().get("layers") or os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                                 "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+whole_block = globals().get("whole") == "1"
 
 if not os.path.exists(gds):
-    raise SystemExit(f"{gds} is missing: run make layout first")
+    raise SystemExit(f"{gds} is missing: build it first")
 
 view = pya.LayoutView()
 view.load_layout(gds)
@@ -18,6 +21,12 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
+
+if whole_block:
+    view.zoom_fit()
+    if not view.get_image_with_options(800, 800, 0, 0, 0, view.box(), False).save(png):
+        raise SystemExit(f"could not write {png}")
+    raise SystemExit(0)
 
 # metal5 straps hide everything under them, so they are drawn as outlines only
 node = view.begin_layers()
