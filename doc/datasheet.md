@@ -293,7 +293,7 @@ The supply current between pulses is the current from vdd and vddh together over
 - Rows missed in run G, .ci/run on a clean clone of commit 233187d: overstress at ff_hot (340, at most 0), comp_overstress at ff_hot (338, at most 0), startup_overstress at ff_hot (344, at most 0).
 <!-- end of open -->
 
-- The overstress rows count every excursion past a device's rating that lasts 10 ns or more. At vddh = 5.5 V every thick-oxide gate driven rail to rail sits on its 5.5 V rating, and excursions of microvolts are counted there.
+- The overstress rows count every excursion past a device's rating that lasts 10 ns or more. At vddh = 5.5 V every thick-oxide gate driven rail to rail sits on its 5.5 V rating, and excursions of microvolts are counted there. Five attempts to bring the counts to zero are recorded (`doc/failures.md`, Device ratings at vddh = 5.5 V, and `doc/attempts/`), and the three rows stand as out of reach with those records.
 - With mismatch and a 200 us vddh ramp some level shifters wake with their output high. The start-up bench ramps in 2 us only.
 - The droop curve and the noise estimate are at tt with nominal devices only. The compliance, IDAC and loop-gain plots are at tt, and the other corners appear in the tables only.
 - The capacitance-only extraction of the N array carries no wire resistance. An extraction with resistance, run outside the sign-off, moved the held N current by 13 ppm at most.
