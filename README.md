@@ -189,7 +189,7 @@ The model bench runs the deck at the run's corner and seed, prints the parameter
 
 The figures come from run G, on the schematic with the extracted N array. A model run took 34 s of wall time on average among eight simulations, of which 23 s was ngspice's analysis of the deck (1,140 to 1,200 timepoints) and about 7 s the two vvp runs, the 1000-pulse train most of it. The model has no edge charge of the out gate and no booster recovery, which is the largest part of agree_pp. The cut deck's droop was compared with the whole pair deck's at tt only, and T's droop is taken equal to P_0's (k_p) when T's read is carried back to its opening; neither was checked at ff_hot.
 
-The planted circuit fault that moves the model (`tests/faults/npark_on_vss.patch`) puts the source of the switch that parks sbus_n on vss instead of vgn, so every off N sampling switch holds its cell's whole gate voltage at zero gate drive. In the pair bench at ff_hot and 85 C (nominal devices, `signoff sim` on the patched copy) N_0's droop over its hold is 3.79% against 0.23% without it, and the droop_85c row fails, which is how the faults check catches it in three pair runs. The model takes that droop from its deck: at ff_hot, seeds 1 and 2, k_n is 132 to 196 per second against about 0.2, and qmis_pct 1.35 and 1.92% against 0.14 to 0.17%. A first fault of this kind, each N cell's nfet dummy wired to the switch's own phase, moved e_n by about 1.1 points and the model's qmis_pct to 1.15% at tt, but the faults check reran the model row's 60 runs for it at two jobs, 16 minutes of wall time in run G, so it was replaced. A fault in the P cells is not seen by the model or the channel: T carries it into every N cell (`doc/failures.md`, Real-number model).
+The planted circuit fault that moves the model (`tests/faults/npark_on_vss.patch`) puts the source of the switch that parks sbus_n on vss instead of vgn, so every off N sampling switch holds its cell's whole gate voltage at zero gate drive. In the pair bench at ff_hot and 85 C (nominal devices, `signoff sim` on the patched copy) N_0's droop over its hold is 3.79% against 0.23% without it, and the droop_85c row fails, which is how the faults check catches it in three pair runs. The model takes that droop from its deck: at ff_hot, seeds 1 and 2, k_n is 132 to 196 per second against about 8, and qmis_pct 1.35 and 1.92% against 0.14 to 0.17%. A first fault of this kind, each N cell's nfet dummy wired to the switch's own phase, moved e_n by about 1.1 points and the model's qmis_pct to 1.15% at tt, but the faults check reran the model row's 60 runs for it at two jobs, 16 minutes of wall time in run G, so it was replaced. A fault in the P cells is not seen by the model or the channel: T carries it into every N cell (`doc/failures.md`, Real-number model).
 
 ## Use
 
