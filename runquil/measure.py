@@ -32,17 +32,22 @@ def charge(t, i, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
 
 
-def mismatch_pct(q_cathodic, q_anodic):
-    """Charge mismatch of a biphasic pulse, against the mean charge of its two phases.
+def signed_mismatch_pct(q_cathodic, q_anodic):
+    """The cathodic charge's magnitude less the anodic one's, against the mean of the two.
 
-    The phases carry opposite signs; their magnitudes are compared.
+    The phases carry opposite signs.
     """
     a, b = abs(q_cathodic), abs(q_anodic)
     if not (math.isfinite(a) and math.isfinite(b)) or a + b == 0:
         raise MeasureError("both phase charges are zero or not finite")
     if q_cathodic * q_anodic > 0:
         raise MeasureError("the two phases carry charge of the same sign, so it is no biphasic pulse")
-    return 100.0 * abs(a - b) / (0.5 * (a + b))
+    return 100.0 * (a - b) / (0.5 * (a + b))
+
+
+def mismatch_pct(q_cathodic, q_anodic):
+    """Charge mismatch of a biphasic pulse, against the mean charge of its two phases."""
+    return abs(signed_mismatch_pct(q_cathodic, q_anodic))
 
 
 def amplitude_error_pct(mean_currents, target):

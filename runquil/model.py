@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from . import deck, pair
+from . import deck, measure, pair
 from .measure import MeasureError, mismatch_pct
 from .pair import compliance, dump, marks, n_refresh, p_refresh, read, slot
 
@@ -228,8 +228,7 @@ def simulate(params, pins, frames=1, vvp=VVP):
 
 def signed_mismatch_pct(q_cat, q_ano):
     """Cathodic minus anodic charge over their mean, in percent; both given as magnitudes."""
-    mismatch_pct(-q_cat, q_ano)
-    return 100.0 * (q_cat - q_ano) / (0.5 * (q_cat + q_ano))
+    return measure.signed_mismatch_pct(-q_cat, q_ano)
 
 
 def agreement(env, pins, q_cat, q_ano, name="model"):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from runquil.measure import (MeasureError, amplitude_error_pct, charge, droop_pct, inl_lsb, mismatch_pct,
-                             phase_margin_deg, settle_ppm)
+                             phase_margin_deg, settle_ppm, signed_mismatch_pct)
 
 
 def pulse(level, start, stop, end=60e-6, step=1e-8):
@@ -160,3 +160,10 @@ def test_settle_error_in_ppm():
     assert settle_ppm(0.8, 0.8001, 10.0) == pytest.approx(1000.0)
     with pytest.raises(MeasureError):
         settle_ppm(0.8, 0.8, -1.0)
+
+
+def test_signed_mismatch_keeps_the_cathodic_side_first():
+    assert signed_mismatch_pct(-20e-9, 19.8e-9) == pytest.approx(100 * 0.2 / 19.9)
+    assert signed_mismatch_pct(-19.8e-9, 20e-9) == pytest.approx(-100 * 0.2 / 19.9)
+    with pytest.raises(MeasureError):
+        signed_mismatch_pct(20e-9, 19e-9)
