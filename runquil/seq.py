@@ -58,19 +58,14 @@ def run(top, sources, folder):
 
 
 def main(argv):
-    # --model PATH runs the testbench on another copy of the model
-    model = ROOT / MODEL
-    if argv[:1] == ["--model"] and len(argv) == 2:
-        model = Path(argv[1]).resolve()
-    elif argv:
-        raise SystemExit("usage: python3 -m runquil.seq [--model PATH]")
+    if argv:
+        raise SystemExit("usage: python3 -m runquil.seq")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "seq"))
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
         for top, (sources, name) in RUNS.items():
-            paths = [model if source == MODEL else ROOT / source for source in sources]
-            text = run(top, paths, folder)
+            text = run(top, [ROOT / source for source in sources], folder)
             print(text.rstrip())
             figure(text, name)
     except SeqError as error:
