@@ -8,6 +8,7 @@ doc/datasheet.md, so the rest of the file is left as written.
 """
 
 import argparse
+import json
 import math
 import os
 import re
@@ -176,20 +177,22 @@ def axes(rows=1):
 
 
 def save(figure_, title, name):
+    """Writes the figure as name under doc/plots, or at name if it is a whole path."""
     figure_.suptitle(title, fontsize=9)
     figure_.tight_layout()
-    PLOTS.mkdir(parents=True, exist_ok=True)
     path = PLOTS / name
+    path.parent.mkdir(parents=True, exist_ok=True)
     figure_.savefig(path, pil_kwargs={"optimize": True})
     import matplotlib.pyplot as plt
     plt.close(figure_)
     return path
 
 
-def plot_frame(spec, run):
-    data = np.loadtxt(spec / "channel" / "tt" / "electrode.csv", delimiter=",", skiprows=1, ndmin=2)
+def draw_frame(csv, title, name):
+    """The electrode's current and voltage over a channel run, from its electrode.csv."""
+    data = np.loadtxt(csv, delimiter=",", skiprows=1, ndmin=2)
     if data.shape[1] != 3 or data.shape[0] < 10:
-        raise SheetError("channel/tt/electrode.csv: expected time, current and voltage columns")
+        raise SheetError(f"{csv}: expected time, current and voltage columns")
     # the file holds the current drawn from the electrode; plot the current into it
     time, current, volts = data[:, 0] * 1e6, -data[:, 1] * 1e3, data[:, 2]
     figure_, (top, bottom) = axes(2)
@@ -200,7 +203,12 @@ def plot_frame(spec, run):
     bottom.set_xlabel("time (us)")
     for panel in (top, bottom):
         panel.grid(alpha=0.3)
-    return save(figure_, f"One frame at tt, 1 mA and 20 us phases\nchannel bench, {EXTRACTED}, run {run}", "frame_tt.png")
+    return save(figure_, title, name)
+
+
+def plot_frame(spec, run):
+    return draw_frame(spec / "channel" / "tt" / "electrode.csv",
+                      f"One frame at tt, 1 mA and 20 us phases\nchannel bench, {EXTRACTED}, run {run}", "frame_tt.png")
 
 
 def compliance(waves):
@@ -394,33 +402,22 @@ def worst_corner(found, row):
     return next(corner for corner in CORNERS if value in found.get(corner, [])), value
 
 
-def misses(row, found):
-    """(corner, worst value) of each corner where a row's worst value breaks its limit."""
-    broken = []
-    for corner in CORNERS:
-        if corner not in found:
-            continue
-        value = results.worst(found[corner], row)
-        if ("max" in row and value > row["max"]) or ("min" in row and value < row["min"]):
-            broken.append((corner, value))
-    return broken
-
-
-def open_lines(sources, run):
-    """Sentences naming the rows that a run left without a figure and the rows that it missed."""
-    blank, missed = [], []
-    for config, values_path, prefix in sources:
-        values = results.read_values(values_path)
-        for row in results.config_rows(config)[0]:
-            found = values.get(row["name"], {})
-            if not found:
-                blank.append(prefix + row["name"])
-            elif not row.get("stretch"):
-                missed += [f"{prefix}{row['name']} at {corner} ({value:.4g}, {results.limit(row)})"
-                           for corner, value in misses(row, found)]
-    lines = [f"- Rows without a figure in run {run}: {', '.join(blank) if blank else 'none'}."]
-    lines.append(f"- Rows missed in run {run}: {', '.join(missed) if missed else 'none'}.")
-    return lines
+def open_lines(reports, run):
+    """The spec items that the sign-off did not pass in a run, in the words of its report."""
+    unmet = []
+    for path, prefix in reports:
+        path = Path(path)
+        if not path.exists():
+            raise SheetError(f"{path} is missing")
+        try:
+            spec = json.loads(path.read_text())["checks"]["spec"]
+            items = [(item["name"], item["status"], item["text"]) for item in spec["items"]]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise SheetError(f"{path}: no spec items ({error})") from None
+        unmet += [f"  - {prefix}{name}: {text}" for name, status, text in items if status != "pass"]
+    if not unmet:
+        return [f"- Every row of run {run} was met."]
+    return [f"- Rows that run {run} did not meet, as its sign-off reports them:", *unmet]
 
 
 def corner_table(spec, narray):
@@ -544,8 +541,8 @@ def generate(run, name, droop_log=DROOP_LOG, noise_log=NOISE_LOG, gds=GDS, sheet
                  f"| drawn N array (32 cells and two dummies) | {width:.4g} um | {height:.4g} um | "
                  f"{width * height / 1e6:.4f} mm2 |"],
         "residual": residual_lines(trains, name),
-        "open": open_lines([("signoff/runquil.toml", spec / "values.csv", ""),
-                            ("signoff/rq_narray.toml", narray / "values.csv", "rq_narray: ")], name),
+        "open": open_lines([(run / "runquil" / "report.json", ""), (run / "rq_narray" / "report.json", "rq_narray: ")],
+                           name),
     }
     for block, lines in blocks.items():
         results.write(sheet, lines, *marks(block))

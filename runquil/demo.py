@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
+from .datasheet import draw_frame
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "runquil.sim.channel" / "spec" / "channel" / "tt"
@@ -15,28 +15,6 @@ TITLE = "One frame at tt: 96 refresh slots, then 1 mA for 20 us each way (schema
 POLL_S = 15
 POLLS = 600
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.]+)")
-
-
-def plot(csv, png, title=TITLE):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    data = np.loadtxt(csv, delimiter=",", skiprows=1)
-    # the file holds the current drawn from the electrode; plot the current into it
-    time_us, current, volts = data[:, 0] * 1e6, -data[:, 1] * 1e3, data[:, 2]
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), dpi=100)
-    top.plot(time_us, current, lw=0.8)
-    top.set_ylabel("into electrode (mA)")
-    top.grid(alpha=0.3)
-    bottom.plot(time_us, volts, lw=0.8, color="tab:red")
-    bottom.set_ylabel("electrode voltage (V)")
-    bottom.set_xlabel("time (us)")
-    bottom.grid(alpha=0.3)
-    top.set_title(title, fontsize=9)
-    figure.tight_layout()
-    png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(png)
 
 
 def last_analysis_s(log):
@@ -93,7 +71,7 @@ def main():
         raise SystemExit("the channel run failed; see " + str(RUN))
     if done != 0:
         print("note: a row is missed at tt; the figures above say which")
-    plot(csv, PLOT)
+    draw_frame(csv, TITLE, PLOT)
     print(f"wrote {PLOT.relative_to(ROOT)}")
 
 

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import subprocess
@@ -236,16 +237,23 @@ def test_demo_finds_the_simulator_working_in_the_run_folder(tmp_path):
         process.wait()
 
 
-def test_open_lines_name_blank_and_missed_rows_in_either_order(tmp_path):
-    (tmp_path / "config.toml").write_text('kind = "models"\n'
-                                          '[[spec]]\nname = "low"\nfigure = "a.x"\nmin = 55\nunit = "deg"\n'
-                                          '[[spec]]\nname = "high"\nfigure = "a.y"\nmax = 1\n'
-                                          '[[spec]]\nname = "wish"\nfigure = "a.z"\nmax = 0.1\nstretch = true\n'
-                                          '[[spec]]\nname = "unbuilt"\nfigure = "b.w"\nmax = 1\n')
-    for order in (1, -1):
-        lines = ["row,where,value", "low,tt,60", "low,ff_hot,54", "high,ss_cold sample 1,0.5", "high,ss_cold sample 2,1.5",
-                 "high,tt,0.2", "wish,tt,0.3"]
-        (tmp_path / "values.csv").write_text("\n".join([lines[0]] + lines[1:][::order]) + "\n")
-        found = datasheet.open_lines([(tmp_path / "config.toml", tmp_path / "values.csv", "")], "X")
-        assert found[0] == "- Rows without a figure in run X: unbuilt."
-        assert found[1] == "- Rows missed in run X: low at ff_hot (54, at least 55 deg), high at ss_cold (1.5, at most 1)."
+def test_open_lines_give_the_items_that_the_report_did_not_pass(tmp_path):
+    report = {"checks": {"spec": {"items": [
+        {"name": "low", "status": "pass", "text": "60 deg (at least 55) at tt"},
+        {"name": "high", "status": "fail", "text": "1.5 (at most 1) at ss_cold sample 2"}]}}}
+    (tmp_path / "a.json").write_text(json.dumps(report))
+    clean = {"checks": {"spec": {"items": [{"name": "droop", "status": "pass", "text": "0.2 % (at most 1)"}]}}}
+    (tmp_path / "b.json").write_text(json.dumps(clean))
+    found = datasheet.open_lines([(tmp_path / "a.json", ""), (tmp_path / "b.json", "rq_narray: ")], "X")
+    assert found == ["- Rows that run X did not meet, as its sign-off reports them:",
+                     "  - high: 1.5 (at most 1) at ss_cold sample 2"]
+    assert datasheet.open_lines([(tmp_path / "b.json", "")], "X") == ["- Every row of run X was met."]
+
+
+def test_open_lines_fail_on_a_missing_or_garbled_report(tmp_path):
+    with pytest.raises(datasheet.SheetError):
+        datasheet.open_lines([(tmp_path / "none.json", "")], "X")
+    (tmp_path / "bad.json").write_text('{"checks": {}}')
+    with pytest.raises(datasheet.SheetError):
+        datasheet.open_lines([(tmp_path / "bad.json", "")], "X")
+

@@ -25,7 +25,7 @@ Before each pulse the sequencer refreshes, one cell per 1 MHz clock, 32 PMOS cel
 The figures below are measured, in the run named in the table's first line. The typical column is the worst value at tt (over its mismatch seeds where a row has them), and the worst column is the worst value over tt, ss_cold and ff_hot. The limits are the specification's.
 
 <!-- key: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-Run G, .ci/run on a clean clone of commit 233187d.
+Run H, .ci/run on a clean clone of commit 2c2a4d4.
 
 | figure | typ (tt) | worst | limit |
 |---|---|---|---|
@@ -128,7 +128,7 @@ In a refresh slot the path is set at the rising clock edge. The sampling switch 
 The figures in this section come from the run named below. The netlist is the schematic of every block with the capacitance-only extraction of the drawn N array wherever a bench holds the array, unless the table says otherwise.
 
 <!-- run: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-Run G, .ci/run on a clean clone of commit 233187d.
+Run H, .ci/run on a clean clone of commit 2c2a4d4.
 <!-- end of run -->
 
 The table gives each row's worst figure at each corner, with mismatch samples and the 85 C runs folded into their corner. An empty cell is a row not measured at that corner, or a part not built yet.
@@ -211,7 +211,7 @@ The unit current and its integral non-linearity against the end-point line, in m
 The droop_curve bench refreshes cell 0 of the extracted N array and one P memory cell (rq_pcore, schematic, with its controls driven at vddh level in place of its level shifters) from a 31.25 uA bench reference, and reads each held current at ten hold times at tt and 85 C, nominal devices. A read selects the cell for 1.5 to 2 us with its drain held as in delivery. The hold time runs from the opening of the sampling switch. The lone P cell has no other switches on its sampling bus, so its droop can differ from P_0's in the pair bench, and both stay about two orders below the N cell's. The row itself (droop_85c) is judged by the pair and narray benches at every corner.
 
 <!-- droop: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-droop_curve bench run by make datasheet beside run G, .ci/run on a clean clone of commit 233187d.
+droop_curve bench run by make datasheet beside run H, .ci/run on a clean clone of commit 2c2a4d4.
 
 | read | N cell 0: hold (us) | change (%) | P cell: hold (us) | change (%) |
 |---|---|---|---|---|
@@ -289,8 +289,10 @@ The supply current between pulses is the current from vdd and vddh together over
 ## Not covered
 
 <!-- open: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-- Rows without a figure in run G, .ci/run on a clean clone of commit 233187d: none.
-- Rows missed in run G, .ci/run on a clean clone of commit 233187d: overstress at ff_hot (340, at most 0), comp_overstress at ff_hot (338, at most 0), startup_overstress at ff_hot (344, at most 0).
+- Rows that run H, .ci/run on a clean clone of commit 2c2a4d4 did not meet, as its sign-off reports them:
+  - overstress: 340 (at most 0) at ff_hot; 3 values from 0 to 340, 1 outside
+  - comp_overstress: 338 (at most 0) at ff_hot; 3 values from 0 to 338, 1 outside
+  - startup_overstress: 344 (at most 0) at ff_hot; 4 values from 0 to 344, 2 outside
 <!-- end of open -->
 
 - The overstress rows count every excursion past a device's rating that lasts 10 ns or more. At vddh = 5.5 V every thick-oxide gate driven rail to rail sits on its 5.5 V rating, and excursions of microvolts are counted there. Five attempts to bring the counts to zero are recorded (`doc/failures.md`, Device ratings at vddh = 5.5 V, and `doc/attempts/`), and the three rows stand as out of reach with those records.
