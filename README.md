@@ -313,7 +313,7 @@ ngspice's analysis time of each run, as it reports it (rusage), from the logs of
 | seq | 4 s (wall), no corners | | 1, and 1 more for the planted logic fault | 0.1 min |
 | flow | 251 s (wall), 5.6 CPU-minutes on two threads, no corners | | 1 | 5.6 min |
 
-Run H took 1,920 s of wall time from clone to verdict and 155.7 CPU-minutes of user time, as `.ci/run` prints them, against the 40 minutes and 180 CPU-minutes allowed. Its spec check took 1,652 s, most of it waiting on comp, which the sign-off starts after the model's and the pair's runs, and its faults check 190 s. Run G, with the first fault of the model's row, took 2,744 s and 189.2 CPU-minutes, of which 962 s was the faults check rerunning the model's 60 runs at two jobs. Run E, before the model, the sequencer's testbench and the flow, took 1,606 s and 120.2 CPU-minutes. On a 2-core machine run H's work would take at least 78 minutes.
+Run H took 1,920 s of wall time from clone to verdict and 155.7 CPU-minutes of user time, as `.ci/run` prints them, against the 40 minutes and 180 CPU-minutes allowed. Its spec check took 1,652 s, most of it waiting on comp, which the sign-off starts after the model's and the pair's runs, and its faults check 190 s. Run G, with the first fault of the model's row, took 2,744 s and 189.2 CPU-minutes, of which 962 s was the faults check rerunning the model's 60 runs at two jobs. Run E, before the model, the sequencer's testbench and the flow, took 1,606 s and 120.2 CPU-minutes. A repeat on commit 4d5b71a (run J), whose changes after run H are tidier code with the same figures, gave the same values to the last digit in 1,220 s and 100.9 CPU-minutes; the analysis of comp's three runs took 1,709 s there against 2,894 s in run G, so the same work varies by a third or more with the machine's state, and run H's figures are the ones to plan with. On a 2-core machine run H's work would take at least 78 minutes.
 
 Three changes since run A cut the time:
 
