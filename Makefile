@@ -27,13 +27,21 @@ demo: rtl layout
 	$(PYTHON) -m runquil.demo
 
 # The datasheet from a finished sign-off's runs, with its own droop-curve and noise
-# benches run first: make datasheet RUN=build/signoff RUN_NAME="G, .ci/run on a clean clone of ..."
+# benches and the pair bench's nominal runs first: make datasheet RUN=build/signoff RUN_NAME="G, .ci/run on a clean clone of ..."
 RUN ?= $(BUILD)/signoff
+# The pair bench with nominal devices at each corner at its own temperature, as in
+# signoff/runquil.limits.toml (the datasheet checks the folder names against it): the
+# sign-off runs the pair bench at these corners with mismatch seeds only.
+PAIR_NOMINAL := tt:27 ss_cold:0 ff_hot:85
 
 datasheet: layout
 	@test -n "$(RUN_NAME)" || { echo "RUN_NAME must name the run, e.g. RUN_NAME=\"G, .ci/run on a clean clone of ...\"" >&2; exit 1; }
 	signoff sim signoff/runquil.toml droop_curve --corner tt --at temp=85
 	signoff sim signoff/runquil.toml noise --corner tt
+	for run in $(PAIR_NOMINAL); do \
+	  signoff sim signoff/runquil.toml pair --corner $${run%:*} --samples 0 --at temp=$${run#*:} \
+	    --out $(BUILD)/signoff/runquil.sim.pair_nominal/$${run%:*} || exit 1; \
+	done
 	$(PYTHON) -m runquil.datasheet $(RUN) "$(RUN_NAME)"
 
 test: rtl

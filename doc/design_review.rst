@@ -246,3 +246,10 @@ with the capacitance-only extraction of the drawn N array. Every figure that run
      - the faults check of runquil
      - caught (run H); on the patched copy at ff_hot, N_0's droop is 3.79%
        and the model's qmis_pct 1.35 and 1.92% at seeds 1 and 2
+   * - 19
+     - The plain-mirror figure was given as mismatch, but nominal devices
+       give 16%; the mismatch figures assumed smp_n and smpb_n switch together.
+     - minor
+     - Both stated in the documents.
+     - none
+     - seeds add -2.55 to +0.89 points (run K)

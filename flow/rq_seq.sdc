@@ -30,6 +30,8 @@ set_output_delay -min 0.0 -clock clk $lines
 # The sampling lines are the clock gated by a low-transparent latch and an AND gate (smpb_n
 # inverted after it). Each edge is timed from the clock edge that makes it: a sampling line rises
 # within 10 ns of the rising edge and falls within 10 ns of the falling edge, and never ahead of it.
+# Nothing times an smpb_n against its smp_n: the charge-mismatch figures hold for the two
+# switching together, and an smp_n that falls after its smpb_n rises leaves the N cell low.
 set_output_delay -max [expr $period - 10.0] -clock clk -rise $sampling
 set_output_delay -min 0.0 -clock clk -rise $sampling
 set_output_delay -max [expr $period - 10.0] -clock clk -fall $sampling_b

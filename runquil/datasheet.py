@@ -2,7 +2,9 @@
 
 The run folder is the one that `signoff run` fills (build/signoff, holding
 runquil/spec and rq_narray/spec). The droop curve and the noise estimate come
-from their own decks, which `make datasheet` runs first. Each plot names the run
+from their own decks, and the plain mirrors' nominal figure from the pair bench with
+nominal devices at each corner's own temperature, which the sign-off does not run;
+`make datasheet` runs all three first. Each plot names the run
 in its title, and each generated table goes between its markers in
 doc/datasheet.md, so the rest of the file is left as written.
 """
@@ -14,6 +16,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +31,9 @@ PLOTS = ROOT / "doc" / "plots"
 CORNERS = results.CORNERS
 DROOP_LOG = ROOT / "build" / "signoff" / "runquil.sim.droop_curve" / "spec" / "droop_curve" / "tt_temp_85.0" / "run.log"
 NOISE_LOG = ROOT / "build" / "signoff" / "runquil.sim.noise" / "spec" / "noise" / "tt" / "run.log"
+# the pair bench with nominal devices at each corner's own temperature, one folder a corner
+PAIR_NOMINAL = ROOT / "build" / "signoff" / "runquil.sim.pair_nominal"
+LIMITS = ROOT / "signoff" / "runquil.limits.toml"
 GDS = ROOT / "build" / "layout" / "rq_narray.gds"
 
 EXTRACTED = "schematic with the extracted N array"
@@ -302,21 +308,47 @@ def pair_mismatch(spec):
     return found
 
 
-def plot_mirror(spec, run):
+def corner_temps(limits=LIMITS):
+    """{corner: temperature in C} of the sign-off corners."""
+    with open(limits, "rb") as handle:
+        corners = {corner["name"]: corner["temp"] for corner in tomllib.load(handle).get("corner", [])}
+    missing = [corner for corner in CORNERS if corner not in corners]
+    if missing:
+        raise SheetError(f"{limits} has no corner {', '.join(missing)}")
+    return {corner: corners[corner] for corner in CORNERS}
+
+
+def mirror_nominal(folder, limits=LIMITS):
+    """{corner: mirror_qmis_pct of the pair bench with nominal devices at the corner's own temperature},
+    from the runs that make datasheet leaves in folder/CORNER."""
+    return {corner: one(Path(folder) / corner / "spec" / "pair" / f"{corner}_temp_{float(temp):.1f}" / "command.log",
+                        "mirror_qmis_pct")
+            for corner, temp in corner_temps(limits).items()}
+
+
+def mirror_added(pair, nominal):
+    """{corner: each seed's mirror_qmis_pct less the nominal run's, in points}: what mismatch adds."""
+    return {corner: [value - nominal[corner] for value in pair[corner][1]] for corner in CORNERS}
+
+
+def plot_mirror(spec, nominal, run):
     found = pair_mismatch(spec)
     figure_, panel = axes()
     for k, corner in enumerate(CORNERS):
         refreshed, mirrors = found[corner]
         spread = np.linspace(-0.15, 0.15, len(refreshed))
         panel.semilogy(k + spread, refreshed, "o", ms=4, color="tab:blue", label="refreshed" if k == 0 else None)
-        panel.semilogy(k + spread, mirrors, "s", ms=4, color="tab:red", label="plain mirrors" if k == 0 else None)
+        panel.semilogy(k + spread, mirrors, "s", ms=4, color="tab:red",
+                       label="plain mirrors, copies taken deselected" if k == 0 else None)
+        panel.hlines(nominal[corner], k - 0.25, k + 0.25, color="k", lw=1.2,
+                     label="plain mirrors, nominal devices: the held gates' shift at select" if k == 0 else None)
     panel.axhline(3, color="k", lw=0.8, ls=":")
     panel.set_xticks(range(len(CORNERS)), CORNERS)
     panel.set_ylabel("charge mismatch at one cell (%)")
     panel.grid(alpha=0.3, which="both")
-    panel.legend(fontsize=8)
+    panel.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, 0.70), framealpha=0.9)
     return save(figure_, f"One cell pair, refreshed and with plain mirrors, each mismatch seed (limit 3 %)\n"
-                         f"pair bench, {EXTRACTED}, run {run}", "mirror.png")
+                         f"pair bench, {EXTRACTED}, run {run}; nominal runs by make datasheet", "mirror.png")
 
 
 def plot_droop(curves, run_label):
@@ -420,7 +452,7 @@ def open_lines(reports, run):
     return [f"- Rows that run {run} did not meet, as its sign-off reports them:", *unmet]
 
 
-def corner_table(spec, narray):
+def corner_table(spec, narray, nominal):
     lines = ["| figure | bench | tt | ss_cold | ff_hot | netlist |", "|---|---|---|---|---|---|"]
 
     def row(name, bench, cells, netlist=EXTRACTED):
@@ -444,7 +476,13 @@ def corner_table(spec, narray):
         [span(idac[corner][1][:, 15] * 1e6, 4) for corner in CORNERS], "schematic")
     pair = pair_mismatch(spec)
     row("one cell pair, refreshed, range over seeds (%)", "pair", [span(pair[corner][0]) for corner in CORNERS])
-    row("one cell pair, plain mirrors, range over seeds (%)", "pair", [span(pair[corner][1]) for corner in CORNERS])
+    row("one cell pair, plain mirrors with their copies taken deselected, range over seeds (%)", "pair",
+        [span(pair[corner][1]) for corner in CORNERS])
+    row("the same with nominal devices, run by make datasheet: the held gates' shift at select (%)", "pair",
+        [fmt([nominal[corner]]) for corner in CORNERS])
+    added = mirror_added(pair, nominal)
+    row("the same, each seed less the nominal run: the plain mirrors' mismatch (points)", "pair",
+        [f"{min(added[corner]):+.2f} to {max(added[corner]):+.2f}" for corner in CORNERS])
     row("droop over 307 us at 85 C: N_0, P_0 (%)", "pair",
         [fmt(figure(spec / "pair" / f"{corner}_temp_85" / "command.log", "droop_pct"), 3) for corner in CORNERS])
     row("droop over 307 us at 85 C: cells 0, 16, 31 (%)", "narray",
@@ -505,7 +543,7 @@ def residual_lines(trains, run):
     return lines
 
 
-def generate(run, name, droop_log=DROOP_LOG, noise_log=NOISE_LOG, gds=GDS, sheet=SHEET):
+def generate(run, name, droop_log=DROOP_LOG, noise_log=NOISE_LOG, gds=GDS, sheet=SHEET, pair_nominal=PAIR_NOMINAL):
     run = Path(run)
     spec, narray = run / "runquil" / "spec", run / "rq_narray" / "spec"
     for folder in (spec, narray):
@@ -514,13 +552,14 @@ def generate(run, name, droop_log=DROOP_LOG, noise_log=NOISE_LOG, gds=GDS, sheet
     if not Path(droop_log).exists():
         raise SheetError(f"{droop_log} is missing: run the droop_curve bench (make datasheet does)")
     curves = droop_curve(Path(droop_log).read_text(errors="replace"))
+    nominal = mirror_nominal(pair_nominal)
     trains = model_trains(spec)
 
     plot_frame(spec, name)
     plot_compliance(spec, name)
     plot_idac(spec, name)
     plot_stab(spec, name)
-    plot_mirror(spec, name)
+    plot_mirror(spec, nominal, name)
     plot_droop(curves, "droop_curve bench run by make datasheet, N cell on the extracted array, P cell schematic, nominal")
     if trains:
         plot_residual(trains, name)
@@ -534,7 +573,7 @@ def generate(run, name, droop_log=DROOP_LOG, noise_log=NOISE_LOG, gds=GDS, sheet
         "results": results.table([("signoff/runquil.toml", spec / "values.csv", None, ""),
                                   ("signoff/rq_narray.toml", narray / "values.csv", "extracted N array alone",
                                    "rq_narray: ")]),
-        "figures": corner_table(spec, narray),
+        "figures": corner_table(spec, narray, nominal),
         "droop": ["droop_curve bench run by make datasheet beside run " + name + ".", "", *droop_table(curves)],
         "noise": noise_table(noise_log),
         "area": ["| block | width | height | area |", "|---|---|---|---|",
@@ -555,11 +594,13 @@ def main(argv):
     parser.add_argument("--droop", default=DROOP_LOG, help="run.log of the droop_curve bench")
     parser.add_argument("--noise", default=NOISE_LOG, help="run.log of the noise bench")
     parser.add_argument("--gds", default=GDS)
+    parser.add_argument("--pair-nominal", default=PAIR_NOMINAL,
+                        help="folder of the pair bench's nominal runs, one sub-folder a corner")
     args = parser.parse_args(argv)
     if not args.name.strip():
         raise SystemExit("error: the run needs a name")
     try:
-        generate(args.run, args.name, args.droop, args.noise, args.gds)
+        generate(args.run, args.name, args.droop, args.noise, args.gds, pair_nominal=args.pair_nominal)
     except (SheetError, results.ResultsError, raw.RawError, OSError, KeyError) as error:
         raise SystemExit(f"error: {error}") from None
     print(f"wrote {SHEET.relative_to(ROOT)} and its plots in {PLOTS.relative_to(ROOT)}")

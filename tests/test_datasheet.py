@@ -257,3 +257,38 @@ def test_open_lines_fail_on_a_missing_or_garbled_report(tmp_path):
     with pytest.raises(datasheet.SheetError):
         datasheet.open_lines([(tmp_path / "bad.json", "")], "X")
 
+
+
+LIMITS = 'kind = "models"\n' + "".join(
+    f'[[corner]]\nname = "{name}"\nprocess = "tt"\nvdd = 1.8\ntemp = {temp}\n'
+    for name, temp in (("tt", 27), ("ss_cold", 0), ("ff_hot", 85)))
+
+
+def test_mirror_nominal_reads_each_corner_at_its_own_temperature(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    for corner, folder, value in (("tt", "tt_temp_27.0", 16.7), ("ss_cold", "ss_cold_temp_0.0", 16.1),
+                                  ("ff_hot", "ff_hot_temp_85.0", 16.5)):
+        run = tmp_path / corner / "spec" / "pair" / folder
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"qmis_pct = 0.02\nmirror_qmis_pct = {value}\n")
+    nominal = datasheet.mirror_nominal(tmp_path, limits)
+    assert nominal == {"tt": 16.7, "ss_cold": 16.1, "ff_hot": 16.5}
+    pair = {"tt": ([0.01, 0.02], [14.2, 17.5]), "ss_cold": ([0.01], [16.1]), "ff_hot": ([0.1], [17.0])}
+    added = datasheet.mirror_added(pair, nominal)
+    assert added["tt"] == pytest.approx([-2.5, 0.8]) and added["ss_cold"] == [0.0]
+    assert added["ff_hot"] == pytest.approx([0.5])
+
+
+def test_mirror_nominal_at_another_temperature_or_corner_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        run = tmp_path / corner / "spec" / "pair" / f"{corner}_temp_85.0"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text("mirror_qmis_pct = 16\n")
+    with pytest.raises(datasheet.SheetError):
+        datasheet.mirror_nominal(tmp_path, limits)
+    limits.write_text(LIMITS.replace('name = "ss_cold"', 'name = "ss"'))
+    with pytest.raises(datasheet.SheetError):
+        datasheet.mirror_nominal(tmp_path, limits)

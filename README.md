@@ -101,7 +101,7 @@ Further figures from run G:
 | start-up overstress, vddh first and vdd first | 0, 0 | 0, 0 | 344, 262 |
 | booster_pm, lowest of the four (deg) | 59.3 | 62.2 | 56.8 |
 
-The pair bench also reports the charge mismatch of the same cell pair with plain mirrors in place of refresh (mirror_qmis_pct, no row): 13.6 to 17.5% over the 33 runs of run G, against at most 0.20% refreshed. In run H the faults check caught each planted fault: the P sampling switch at the kit's minimum width by the settle row, sbus_n's park on vss by the droop row, the second path settled one gap slot late by the sequencer's testbench, and in rq_narray's configuration the plate off its source by LVS.
+The pair bench also reports the charge mismatch of the same cell pair with plain mirrors in place of refresh (mirror_qmis_pct, no row). P_0 and N_0 take their copies of T's and N_1's gates while deselected, with their drains at the rail, and their held gates move when a select then puts the drains at the delivery voltage. That shift, not device mismatch, makes most of mirror_qmis_pct: with nominal devices it is 16.67% at tt, 16.13% at ss_cold and 16.45% at ff_hot, and over the ten seeds of each corner 13.6 to 17.5%. What the seeds add to the nominal run at each corner, each seed's figure less the nominal run's, is the plain mirrors' mismatch: -2.49 to +0.79 points at tt, -2.55 to +0.89 at ss_cold and -2.30 to +0.70 at ff_hot, against at most 0.20% refreshed (run K). In run H the faults check caught each planted fault: the P sampling switch at the kit's minimum width by the settle row, sbus_n's park on vss by the droop row, the second path settled one gap slot late by the sequencer's testbench, and in rq_narray's configuration the plate off its source by LVS.
 
 ![One frame at tt](doc/plots/frame_tt.png)
 
@@ -255,7 +255,7 @@ In reset every select, sampling switch, path and the out gate must be open and t
 | derate | 0.95 early, 1.05 late | the specification's 5% |
 | inputs | 300 ns at most and 1 ns at least after the rising edge, driven by a buf_2 | pins from the chip's registers on the same clock |
 | lines to the analog blocks | 0.2 pF, settled within 10 ns of the edge that moves them and never ahead of it | a level shifter or a switch gate at the far end of an array up to 0.9 mm long |
-| sampling lines | rise within 10 ns of the rising edge, fall within 10 ns of the falling edge | the clock gated by a latch and an AND gate |
+| sampling lines | rise within 10 ns of the rising edge, fall within 10 ns of the falling edge; smpb_n is not timed against its smp_n | the clock gated by a latch and an AND gate. The charge-mismatch figures, qmis_stretch at tt among them, hold for each smp_n and its smpb_n switching together, as every bench drives them. Where smp_n falls after its smpb_n rises, the N dummy turns on while the nfet half of the switch is still closed, every N cell holds less current, and those figures do not apply |
 | busy | 20 fF, 300 ns | the chip's logic |
 | hold margin of the flow's repair | 0.2 ns | |
 

@@ -121,7 +121,7 @@ One frame is started by trig and runs one slot per clock period.
 | 1 | tail | second phase's path into the dump | dump | none |
 | t_dis | discharge with dis_en, then held on until the next trig | none | dump | none |
 
-In a refresh slot the path is set at the rising clock edge. The sampling switch closes for the high half of the slot and opens at the falling edge as its dummy closes. The out gate alone makes both edges of each phase, closing at the phase's first rising edge and opening at its last, before the path turns off, so the cathodic and anodic edges are alike. Refresh and settle take 97 us, so the first-refreshed cell holds for 97 + 2 t_phase + t_gap us before the end of the second phase (307 us at 100 us phases and a 10 us gap). With cat_first low the two phases swap.
+In a refresh slot the path is set at the rising clock edge. The sampling switch closes for the high half of the slot and opens at the falling edge as its dummy closes. Every charge-mismatch figure of this datasheet holds for each N cell's smp_n and smpb_n switching together, as every bench drives them, and the sequencer's constraints let each line move anywhere within 10 ns of its clock edge. Where smp_n falls after its smpb_n rises, the N dummy turns on while the nfet half of the switch is still closed, so every N cell holds less current and those figures do not apply. The out gate alone makes both edges of each phase, closing at the phase's first rising edge and opening at its last, before the path turns off, so the cathodic and anodic edges are alike. Refresh and settle take 97 us, so the first-refreshed cell holds for 97 + 2 t_phase + t_gap us before the end of the second phase (307 us at 100 us phases and a 10 us gap). With cat_first low the two phases swap.
 
 ## Results
 
@@ -184,7 +184,7 @@ The same run gives these figures at each corner, several of them printed by the 
 
 ## Curves
 
-`make datasheet` draws every plot from the run named above, except the droop curve, which comes from its own bench run at the same time. Each plot names its run and netlist in its title.
+`make datasheet` draws every plot from the run named above, except the droop curve, which comes from its own bench run at the same time, and the plain mirrors' nominal figure, which comes from the pair bench run at the same time with nominal devices at each corner's own temperature. Each plot names its run and netlist in its title.
 
 ### One frame
 
@@ -237,7 +237,7 @@ The stab bench breaks each booster's loop at its input and sweeps it with one ce
 
 ![Refreshed and mirrored cell pair](plots/mirror.png)
 
-The pair bench runs one cell pair through the real output stage, once refreshed and once with plain mirrors copying the IDAC current in place of refresh. The mirror figure (mirror_qmis_pct) has no row and is given for comparison only. The refreshed figure is the qmis_one_cell row.
+The pair bench runs one cell pair through the real output stage, once refreshed and once with plain mirrors in place of refresh. For the mirrors, P_0 takes T's gate and N_0 takes N_1's while T and N_1 are sampled from the IDAC. P_0 and N_0 are deselected then, with their drains at the rail and their memory devices in triode. When a select later puts a drain at the delivery voltage, the memory device's channel charge redistributes and the floating held gate moves. This shift, not device mismatch, makes most of mirror_qmis_pct: the nominal runs (black bars) give about 16% at every corner. What the seeds add to the nominal run at the same corner is the plain mirrors' mismatch, which the table of figures gives. A refreshed cell is sampled selected, at the drain voltage at which it delivers, and the gate of a plain mirror in a circuit is driven, so neither sees the shift. The mirror figures have no row and are given for comparison only. The refreshed figure is the qmis_one_cell row.
 
 ### Residual electrode voltage
 
