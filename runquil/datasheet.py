@@ -348,7 +348,9 @@ def plot_mirror(spec, nominal, run):
     panel.grid(alpha=0.3, which="both")
     panel.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, 0.70), framealpha=0.9)
     return save(figure_, f"One cell pair, refreshed and with plain mirrors, each mismatch seed (limit 3 %)\n"
-                         f"pair bench, {EXTRACTED}, run {run}; nominal runs by make datasheet", "mirror.png")
+                         f"pair bench, {EXTRACTED}, run {run}\n"
+                         f"nominal bars: the pair bench run by make datasheet, each corner at its own temperature",
+                "mirror.png")
 
 
 def plot_droop(curves, run_label):

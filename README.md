@@ -51,6 +51,7 @@ Every figure below names its run. Unless a line says otherwise, the netlist is t
 
 - G: `.ci/run` on a clean clone of commit 233187d on this 8-core machine, with nothing else running during its rows, which runs `signoff run` on `signoff/runquil.toml` and `signoff/rq_narray.toml`: every row at tt, ss_cold and ff_hot, with the mismatch seeds that a row asks for. Every figure that run E also gave is the same to the last digit.
 - H: the same on commit 2c2a4d4, after the model's planted fault moved to the park of sbus_n; its times are the CPU section's.
+- K: the same on commit b157369, with only documents and the datasheet's generator changed since run H, and beside it the pair bench with nominal devices at each corner at its own temperature, as `make datasheet` runs it. Its values equal run G's in the table below, and the datasheet is drawn from it.
 - E: the same on commit 03a48bf, before the model, the sequencer's testbench and the flow; the CPU section compares it.
 - A: the same on commit db85cb2, before the pair deck was shortened, the stab deck's idle hold gates were given their level and the sequencer's clock was made digital; the CPU section and the review table compare it.
 - B: `make crossings`, each block's shortest bench at six crossed corners, nominal devices (see Crossed corners).
@@ -200,7 +201,7 @@ make all      # the sequencer, the model's frame bench, the generated netlists a
 make test     # the project's tests (pytest)
 make demo     # the whole channel at tt (about 10 minutes): shows its progress, prints its figures, writes build/demo/channel_tt.png
 make datasheet RUN=build/signoff RUN_NAME="G, .ci/run on a clean clone of ..."
-              # the datasheet's plots and tables from a finished sign-off's runs, after the droop-curve and noise benches (about 40 s)
+              # the datasheet's plots and tables from a finished sign-off's runs, after the droop-curve and noise benches and the pair bench's three nominal runs (2 min 19 s in run K)
 ```
 
 `make seq` runs the sequencer's testbench and reset test, `make flow` the OpenROAD flow in `build/flow`, and `make flow-png` draws the routed block into `doc/plots/rq_seq_routed.png`. `make crossings` runs each block's shortest bench at the six crossed corners, and `make extract-rc` extracts the N array with wire resistance and prints the shift of the pair bench's held currents. Both stay out of CI.
@@ -313,7 +314,7 @@ ngspice's analysis time of each run, as it reports it (rusage), from the logs of
 | seq | 4 s (wall), no corners | | 1, and 1 more for the planted logic fault | 0.1 min |
 | flow | 251 s (wall), 5.6 CPU-minutes on two threads, no corners | | 1 | 5.6 min |
 
-Run H took 1,920 s of wall time from clone to verdict and 155.7 CPU-minutes of user time, as `.ci/run` prints them, against the 40 minutes and 180 CPU-minutes allowed. Its spec check took 1,652 s, most of it waiting on comp, which the sign-off starts after the model's and the pair's runs, and its faults check 190 s. Run G, with the first fault of the model's row, took 2,744 s and 189.2 CPU-minutes, of which 962 s was the faults check rerunning the model's 60 runs at two jobs. Run E, before the model, the sequencer's testbench and the flow, took 1,606 s and 120.2 CPU-minutes. A repeat on commit 4d5b71a (run J), whose changes after run H are tidier code with the same figures, gave the same values to the last digit in 1,220 s and 100.9 CPU-minutes; the analysis of comp's three runs took 1,709 s there against 2,894 s in run G, so the same work varies by a third or more with the machine's state, and run H's figures are the ones to plan with. On a 2-core machine run H's work would take at least 78 minutes.
+Run H took 1,920 s of wall time from clone to verdict and 155.7 CPU-minutes of user time, as `.ci/run` prints them, against the 40 minutes and 180 CPU-minutes allowed. Its spec check took 1,652 s, most of it waiting on comp, which the sign-off starts after the model's and the pair's runs, and its faults check 190 s. Run G, with the first fault of the model's row, took 2,744 s and 189.2 CPU-minutes, of which 962 s was the faults check rerunning the model's 60 runs at two jobs. Run E, before the model, the sequencer's testbench and the flow, took 1,606 s and 120.2 CPU-minutes. A repeat on commit 4d5b71a (run J), whose changes after run H are tidier code with the same figures, gave the same values to the last digit in 1,220 s and 100.9 CPU-minutes; the analysis of comp's three runs took 1,709 s there against 2,894 s in run G, so the same work varies by a third or more with the machine's state, and run H's figures are the ones to plan with. Run K gave the same values in 1,281 s and 102.2 CPU-minutes. On a 2-core machine run H's work would take at least 78 minutes.
 
 Three changes since run A cut the time:
 

@@ -25,7 +25,7 @@ Before each pulse the sequencer refreshes, one cell per 1 MHz clock, 32 PMOS cel
 The figures below are measured, in the run named in the table's first line. The typical column is the worst value at tt (over its mismatch seeds where a row has them), and the worst column is the worst value over tt, ss_cold and ff_hot. The limits are the specification's.
 
 <!-- key: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-Run H, .ci/run on a clean clone of commit 2c2a4d4.
+Run K, .ci/run on a clean clone of commit b157369.
 
 | figure | typ (tt) | worst | limit |
 |---|---|---|---|
@@ -128,7 +128,7 @@ In a refresh slot the path is set at the rising clock edge. The sampling switch 
 The figures in this section come from the run named below. The netlist is the schematic of every block with the capacitance-only extraction of the drawn N array wherever a bench holds the array, unless the table says otherwise.
 
 <!-- run: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-Run H, .ci/run on a clean clone of commit 2c2a4d4.
+Run K, .ci/run on a clean clone of commit b157369.
 <!-- end of run -->
 
 The table gives each row's worst figure at each corner, with mismatch samples and the 85 C runs folded into their corner. An empty cell is a row not measured at that corner, or a part not built yet.
@@ -175,7 +175,9 @@ The same run gives these figures at each corner, several of them printed by the 
 | IDAC INL, worst code of the worst seed (LSB) | idac | 0.261 | 0.264 | 0.248 | schematic |
 | IDAC current at code 15, range over seeds (uA) | idac | 30.5 to 32.1 | 30.45 to 32.08 | 30.58 to 32.07 | schematic |
 | one cell pair, refreshed, range over seeds (%) | pair | 0.00029 to 0.0701 | 0.00145 to 0.0928 | 0.137 to 0.196 | schematic with the extracted N array |
-| one cell pair, plain mirrors, range over seeds (%) | pair | 14.2 to 17.5 | 13.6 to 17 | 14.1 to 17.2 | schematic with the extracted N array |
+| one cell pair, plain mirrors with their copies taken deselected, range over seeds (%) | pair | 14.2 to 17.5 | 13.6 to 17 | 14.1 to 17.2 | schematic with the extracted N array |
+| the same with nominal devices, run by make datasheet: the held gates' shift at select (%) | pair | 16.67 | 16.13 | 16.45 | schematic with the extracted N array |
+| the same, each seed less the nominal run: the plain mirrors' mismatch (points) | pair | -2.49 to +0.79 | -2.55 to +0.89 | -2.30 to +0.70 | schematic with the extracted N array |
 | droop over 307 us at 85 C: N_0, P_0 (%) | pair | 0.224, 0.00334 | 0.203, 0.000184 | 0.228, 0.00873 | schematic with the extracted N array |
 | droop over 307 us at 85 C: cells 0, 16, 31 (%) | narray | 0.2265, 0.2264, 0.2264 | 0.2085, 0.2085, 0.2085 | 0.2422, 0.2422, 0.2422 | extracted N array alone |
 | settling error when the switch opens: P_0, N_0 (ppm) | settle | 20.2, 32.3 | 19.1, 27 | 8.87, 56.6 | schematic with the extracted N array |
@@ -211,7 +213,7 @@ The unit current and its integral non-linearity against the end-point line, in m
 The droop_curve bench refreshes cell 0 of the extracted N array and one P memory cell (rq_pcore, schematic, with its controls driven at vddh level in place of its level shifters) from a 31.25 uA bench reference, and reads each held current at ten hold times at tt and 85 C, nominal devices. A read selects the cell for 1.5 to 2 us with its drain held as in delivery. The hold time runs from the opening of the sampling switch. The lone P cell has no other switches on its sampling bus, so its droop can differ from P_0's in the pair bench, and both stay about two orders below the N cell's. The row itself (droop_85c) is judged by the pair and narray benches at every corner.
 
 <!-- droop: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-droop_curve bench run by make datasheet beside run H, .ci/run on a clean clone of commit 2c2a4d4.
+droop_curve bench run by make datasheet beside run K, .ci/run on a clean clone of commit b157369.
 
 | read | N cell 0: hold (us) | change (%) | P cell: hold (us) | change (%) |
 |---|---|---|---|---|
@@ -289,7 +291,7 @@ The supply current between pulses is the current from vdd and vddh together over
 ## Not covered
 
 <!-- open: written by python3 -m runquil.datasheet from the run that it names; edit that, not this -->
-- Rows that run H, .ci/run on a clean clone of commit 2c2a4d4 did not meet, as its sign-off reports them:
+- Rows that run K, .ci/run on a clean clone of commit b157369 did not meet, as its sign-off reports them:
   - overstress: 340 (at most 0) at ff_hot; 3 values from 0 to 340, 1 outside
   - comp_overstress: 338 (at most 0) at ff_hot; 3 values from 0 to 338, 1 outside
   - startup_overstress: 344 (at most 0) at ff_hot; 4 values from 0 to 344, 2 outside
