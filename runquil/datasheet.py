@@ -331,8 +331,7 @@ def mirror_added(pair, nominal):
     return {corner: [value - nominal[corner] for value in pair[corner][1]] for corner in CORNERS}
 
 
-def plot_mirror(spec, nominal, run):
-    found = pair_mismatch(spec)
+def plot_mirror(found, nominal, run):
     figure_, panel = axes()
     for k, corner in enumerate(CORNERS):
         refreshed, mirrors = found[corner]
@@ -454,7 +453,7 @@ def open_lines(reports, run):
     return [f"- Rows that run {run} did not meet, as its sign-off reports them:", *unmet]
 
 
-def corner_table(spec, narray, nominal):
+def corner_table(spec, narray, pair, nominal):
     lines = ["| figure | bench | tt | ss_cold | ff_hot | netlist |", "|---|---|---|---|---|---|"]
 
     def row(name, bench, cells, netlist=EXTRACTED):
@@ -476,7 +475,6 @@ def corner_table(spec, narray, nominal):
         [fmt([np.max(np.abs(idac[corner][2]))], 3) for corner in CORNERS], "schematic")
     row("IDAC current at code 15, range over seeds (uA)", "idac",
         [span(idac[corner][1][:, 15] * 1e6, 4) for corner in CORNERS], "schematic")
-    pair = pair_mismatch(spec)
     row("one cell pair, refreshed, range over seeds (%)", "pair", [span(pair[corner][0]) for corner in CORNERS])
     row("one cell pair, plain mirrors with their copies taken deselected, range over seeds (%)", "pair",
         [span(pair[corner][1]) for corner in CORNERS])
@@ -554,14 +552,14 @@ def generate(run, name, droop_log=DROOP_LOG, noise_log=NOISE_LOG, gds=GDS, sheet
     if not Path(droop_log).exists():
         raise SheetError(f"{droop_log} is missing: run the droop_curve bench (make datasheet does)")
     curves = droop_curve(Path(droop_log).read_text(errors="replace"))
-    nominal = mirror_nominal(pair_nominal)
+    pair, nominal = pair_mismatch(spec), mirror_nominal(pair_nominal)
     trains = model_trains(spec)
 
     plot_frame(spec, name)
     plot_compliance(spec, name)
     plot_idac(spec, name)
     plot_stab(spec, name)
-    plot_mirror(spec, nominal, name)
+    plot_mirror(pair, nominal, name)
     plot_droop(curves, "droop_curve bench run by make datasheet, N cell on the extracted array, P cell schematic, nominal")
     if trains:
         plot_residual(trains, name)
@@ -575,7 +573,7 @@ def generate(run, name, droop_log=DROOP_LOG, noise_log=NOISE_LOG, gds=GDS, sheet
         "results": results.table([("signoff/runquil.toml", spec / "values.csv", None, ""),
                                   ("signoff/rq_narray.toml", narray / "values.csv", "extracted N array alone",
                                    "rq_narray: ")]),
-        "figures": corner_table(spec, narray, nominal),
+        "figures": corner_table(spec, narray, pair, nominal),
         "droop": ["droop_curve bench run by make datasheet beside run " + name + ".", "", *droop_table(curves)],
         "noise": noise_table(noise_log),
         "area": ["| block | width | height | area |", "|---|---|---|---|",

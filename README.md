@@ -51,7 +51,7 @@ Every figure below names its run. Unless a line says otherwise, the netlist is t
 
 - G: `.ci/run` on a clean clone of commit 233187d on this 8-core machine, with nothing else running during its rows, which runs `signoff run` on `signoff/runquil.toml` and `signoff/rq_narray.toml`: every row at tt, ss_cold and ff_hot, with the mismatch seeds that a row asks for. Every figure that run E also gave is the same to the last digit.
 - H: the same on commit 2c2a4d4, after the model's planted fault moved to the park of sbus_n; its times are the CPU section's.
-- K: the same on commit b157369, with only documents and the datasheet's generator changed since run H, and beside it the pair bench with nominal devices at each corner at its own temperature, as `make datasheet` runs it. Its values equal run G's in the table below, and the datasheet is drawn from it.
+- K: the same on commit b157369, whose changes after run J are documents, comments, and the datasheet's generator and its make target, and beside it the pair bench with nominal devices at each corner at its own temperature, as `make datasheet` runs it. Its values equal run G's in the table below, and the datasheet is drawn from it.
 - E: the same on commit 03a48bf, before the model, the sequencer's testbench and the flow; the CPU section compares it.
 - A: the same on commit db85cb2, before the pair deck was shortened, the stab deck's idle hold gates were given their level and the sequencer's clock was made digital; the CPU section and the review table compare it.
 - B: `make crossings`, each block's shortest bench at six crossed corners, nominal devices (see Crossed corners).
